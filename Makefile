@@ -1,0 +1,39 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+RTL      := $(wildcard rtl/*.sv)
+PYTHON   ?= python3
+
+.PHONY: all netlist rtl test record signoff clean
+
+all: netlist rtl
+
+# LEAF NETLISTS
+netlist: $(NETLISTS)
+
+# xschem comments out the top .subckt card; it is restored so that a deck can include the file by hand.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >/dev/null
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# LOGIC FOR THE TRANSISTOR RECORD
+rtl: build/rtl/adc_cosim.vvp
+
+build/rtl/adc_cosim.vvp: $(RTL) tb/adc_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL) tb/adc_cosim.sv
+
+# CHECKS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+record: all
+	signoff sim signoff/adc.toml adc_record --corner tt
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,1 @@
+"""Measurements, trim and records of the Oroval-Pipe ADC."""
