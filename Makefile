@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 PYTHON   ?= python3
 
-.PHONY: all netlist rtl test record signoff clean
+.PHONY: all netlist rtl test record signoff check clean
 
 all: netlist rtl
 
@@ -34,6 +34,10 @@ record: all
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# The whole check of a landing: tests, then sign-off, then what stays open.
+check: test
+	signoff run signoff/adc.toml; status=$$?; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

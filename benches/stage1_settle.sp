@@ -1,0 +1,55 @@
+* stage1_settle: residue settling of stage 1 for its largest step, stage 2 as load
+.include spice/stage1.spice
+.include spice/stage_backend.spice
+.param vdd=1.8
+
+* SUPPLIES AND REFERENCES
+* Ramped from 0 V, since the switched-capacitor CMFB has no valid operating point of its own.
+vvdd vdd 0 pwl(0 0 200n {vdd})
+vvss vss 0 0
+vrefp vrefp 0 pwl(0 0 200n 1.1)
+vrefn vrefn 0 pwl(0 0 200n 0.5)
+vcm vcm 0 pwl(0 0 200n 0.8)
+iibias vdd ibias pwl(0 0 200n 20u)
+vtrim3 trim3 0 pwl(0 0 200n {vdd})
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+
+* INPUT
+* 160 mV differential lies just above the upper threshold, so D1 = +1 and the output steps
+* from +160 mV held to -280 mV of residue, the largest step that the sub-ADC allows.
+vinp inp_src 0 pwl(0 0 200n 0.88)
+vinn inn_src 0 pwl(0 0 200n 0.72)
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+* CLOCK
+* Two gain phases of 50 ns, then one of 500 ns whose end gives the final value of the same residue.
+vclk clk_src 0 pwl(0 0 300n 0 300.15n {vdd} 350n {vdd} 350.15n 0 400n 0 400.15n {vdd} 450n {vdd} 450.15n 0
++ 500n 0 500.15n {vdd} 1000n {vdd} 1000.15n 0 1100n 0)
+rclk clk_src clk 50
+
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_gen
+xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ibd vdd vss bias
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ref_ladder
+xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e p2 p2b p2d vdd vss stage1
+xs2 o1p o1n o2p o2n d2h d2hb d2l d2lb vrefp vrefn vcm tap3 tap5 ib2 p2 p2b p2e p2eb p1 p1b vdd vss stage_backend
+
+.save v(o1p) v(o1n) v(p2e) v(p2) v(p2d) v(d1h) v(d1l)
+.tran 0.05n 1050n uic
+
+.control
+run
+* The end of the gain phase is where stage 2's bottom-plate switch opens.
+meas tran t_end when v(p2e)=0.9 fall=2
+meas tran t_final when v(p2e)=0.9 fall=3
+meas tran residue_end find v(o1p,o1n) at=$&t_end
+meas tran residue_final find v(o1p,o1n) at=$&t_final
+meas tran d1h_end find v(d1h) at=$&t_end
+meas tran d1l_end find v(d1l) at=$&t_end
+let error_mv = abs(residue_end - residue_final) * 1000
+print error_mv
+.endc
+.end

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
+by hand at the worst corner. A second review of the plan added two more cases (rows 11 and 12).
+Each row below gives the failing case, how serious it was, what we changed, and the test or run
+that now covers it. Where a part is not built yet, the rule is written into its description and
+the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A comparator built to 20 mV (1 sigma) sits exactly on the 60 mV limit at 3 sigma, and a
+       30-sample estimate exceeds it in nearly half of the seed sets.
+     - major
+     - Comparator budget of 12 mV random and 5 mV systematic with the ladder. The sub-ADC's
+       redundancy is split as 45 mV mismatch, 30 mV held-output settling and 75 mV margin.
+     - ``subadc_threshold``, 30 seeded samples, mean and sigma printed beside each figure.
+   * - 2
+     - ota1 was checked in the gain phase only. In the hold the feedback factor rises to about 0.8,
+       and in the track phase the shorted outputs leave the CM loop with a much smaller load.
+     - major
+     - ``ota1_loop`` runs the track, hold and gain networks; C1 floats during the hold.
+     - ``ota1_loop`` at every corner (gain, hold and worst CM margin rows).
+   * - 3
+     - The slowest point (ss, 1.62 V, 105 C, high R and C) was never simulated, and it has the
+       lowest GBW and gain.
+     - major
+     - Rows at ``ss_cold`` with ``temp = 105`` for settling, the OTA loop and the model.
+     - ``stage1_settle``, ``ota1_loop`` and ``adc_model`` at that point in every sign-off run.
+   * - 4
+     - The co-simulated logic had no clock or reset, and the bridge thresholds read a 1.62 V high
+       as unknown.
+     - blocker
+     - One input vector with CLK, RST_N and the 15 decisions; bridge thresholds at 0.3 and 0.7 of
+       the corner's VDD; RST_N low through the supply ramp.
+     - ``adc_record`` at every corner; ``tests/test_logic_cosim.py`` at 1.8 V and 1.62 V.
+   * - 5
+     - D3, D5 and the flash change just after CLK rises, so a rising-edge capture could take the
+       next sample's bits.
+     - major
+     - D3, D5 and the flash are captured on the falling edge, the others on the rising edge.
+     - ``tests/test_logic_cosim.py`` and ``adc_record``; the logic bench with arrival spread is
+       not built yet (``logic_bench`` in the pending list).
+   * - 6
+     - Stage 6 was loaded by the flash alone, so an ota2 sized for stages 2 to 5 had about 40
+       degrees there.
+     - major
+     - A MIM dummy load of one stage's sampling capacitance on stage 6 (``stage_load``).
+     - ``ota2_loop`` with stage 6's load.
+   * - 7
+     - A 0.1 % capacitor ratio needs 1.6 pF per capacitor in this kit, and the noise table booked
+       gain error as a fixed line.
+     - major
+     - mdac1 at 0.3 % and mdac2 at 0.4 % (1 sigma); the budget shows the 3-sigma error after a
+       sine fit.
+     - ``adc_model`` median and 3-sigma SNDR over 200 seeded draws (the model is not built yet).
+   * - 8
+     - The CPU table did not close within CI's time.
+     - major
+     - ``adc_record`` budgeted at 45 minutes a corner, with saved vectors cut to the supply
+       currents and the codes written by the logic.
+     - The CPU time printed by each record run, recorded in the README.
+   * - 9
+     - ``dc_gain_db`` could be read as loop gain, about 7 dB below the open-loop gain.
+     - major
+     - ``dc_gain_db`` is the open-loop gain at the gain-phase bias and load, with loop gain printed
+       beside it.
+     - ``ota1_loop``.
+   * - 10
+     - A slow back-end decision applied the previous DAC code for a nanosecond.
+     - minor
+     - Every DAC closes only when both comparators of its stage are valid, inside its amplify
+       phase (``dac_logic``).
+     - ``stage1_settle`` and ``adc_record``.
+   * - 11
+     - A delay trim searched again at each supply point hides the supply drift of the delay, so a
+       part could leave the window at 1.62 V with every row passing.
+     - major
+     - The search always runs at 1.8 V and 27 C with the corner's process and passives, and the
+       one code it picks is then run at every supply and temperature point.
+     - ``delay_trim`` prints the code beside each point's figure.
+   * - 12
+     - An extracted first stage that leaves out the wires between its leaves misses the output to
+       virtual-ground coupling, where 2 fF moves C1/C2 by 1 %.
+     - major
+     - Stage 1 is to be drawn as one assembled layout, comparators included, and DRC, LVS and
+       extraction run on the whole.
+     - Not built yet: ``stage1_layout`` in the pending list.

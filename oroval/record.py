@@ -1,0 +1,104 @@
+"""The transistor record: the whole converter from a supply ramp, converting a coherent sine."""
+
+import argparse
+import resource
+import sys
+
+from . import ngspice, sinefit
+
+PERIOD = 100e-9            # 10 MS/s
+CYCLES = 49                # input cycles in the fitted record
+RAMP = 200e-9              # supply ramp from 0 V
+RESET_RELEASE = 400e-9
+LEVEL_DBFS = -0.5
+FULL_SCALE = 1.2           # V peak-to-peak, differential
+SOURCE_OHMS = 50           # each side
+HIERARCHY = ("stage1", "stage_backend", "flash2", "adc_core", "adc_logic")
+
+
+def stimulus(vdd, conversions, cycles, spare, trim_code):
+    """Sources of the record: supplies and references ramped from 0 V, clock, reset and the coherent sine."""
+    stop = (conversions + spare) * PERIOD
+    frequency = cycles / conversions / PERIOD
+    amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20) / 2
+    trims = [vdd * ((trim_code >> bit) & 1) for bit in range(4)]
+
+    def ramped(name, node, volts):
+        return f"v{name} {node} 0 pwl(0 0 {RAMP:g} {volts:g})"
+
+    lines = [
+        ramped("vdd", "vdd", vdd), "vvss vss 0 0",
+        ramped("refp", "vrefp", 1.1), ramped("refn", "vrefn", 0.5), ramped("cm", "vcm", 0.8),
+        f"iibias vdd ibias pwl(0 0 {RAMP:g} 20u)",
+        *[ramped(f"trim{bit}", f"trim{bit}", level) for bit, level in enumerate(trims)],
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {vdd:g})",
+        "* Clock and input through real source impedances",
+        f"vclk clk_src 0 pulse(0 {vdd:g} {PERIOD / 2:g} 150p 150p {PERIOD / 2 - 150e-12:g} {PERIOD:g})",
+        "rclk clk_src clk 50",
+        f"vinp inp_src 0 sin(0.8 {amplitude:g} {frequency:g})",
+        f"vinn inn_src 0 sin(0.8 {-amplitude:g} {frequency:g})",
+        f"rinp inp_src vinp {SOURCE_OHMS}", f"rinn inn_src vinn {SOURCE_OHMS}",
+    ]
+    return lines, stop
+
+
+def deck(vdd, conversions=100, cycles=CYCLES, spare=25, trim_code=8):
+    lines, stop = stimulus(vdd, conversions, cycles, spare, trim_code)
+    decisions = "d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f1 f2 f3"
+    start = spare * PERIOD
+    body = [
+        "* adc_record",
+        ngspice.includes(*HIERARCHY),
+        *lines,
+        f"xcore vinp vinn clk trim0 trim1 trim2 trim3 ibias vrefp vrefn vcm {decisions} vdd vss adc_core",
+        f"xlogic clk rst_n {decisions} dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid adc_logic",
+        ".save i(vvdd) i(vrefp) i(vrefn) i(vcm)",
+        f".tran 0.1n {stop:g} uic",
+        f".meas tran ivdd avg i(vvdd) from={start:g} to={stop:g}",
+        f".meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
+        f".meas tran irefn avg i(vrefn) from={start:g} to={stop:g}",
+        f".meas tran icm avg i(vcm) from={start:g} to={stop:g}",
+        ".control", "run", ".endc",
+    ]
+    return "\n".join(body) + "\n.end\n"
+
+
+def power_mw(currents, vdd):
+    """Mean power drawn from VDD and the three references; a source current is negative when it delivers."""
+    volts = {"ivdd": vdd, "irefp": 1.1, "irefn": 0.5, "icm": 0.8}
+    return -sum(currents[name] * volts[name] for name in volts) * 1e3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--conversions", type=int, default=100)
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles in the record, coprime to conversions")
+    args = parser.parse_args(argv)
+
+    corner = ngspice.corner()
+    folder = ngspice.work_folder()
+    # ngspice lowers the case of the Verilog path and opens it from its own folder, so the image is linked there.
+    image = ngspice.ROOT / "build" / "rtl" / "adc_cosim.vvp"
+    if not image.is_file():
+        raise ngspice.SimulationError(f"{image} is missing; run make rtl")
+    link = folder / "adc_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    (folder / "codes.txt").unlink(missing_ok=True)
+
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles), folder, "adc_record", minutes=85)
+    cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
+    rows = sinefit.read_codes(folder / "codes.txt")
+    report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)
+    currents = ngspice.measures(log, ["ivdd", "irefp", "irefn", "icm"])
+    print(f"max_error_lsb = {report['max_error_lsb']:.4g}")
+    print(f"sndr_db = {report['sndr_db']:.4g}")
+    print(f"startup_conversions = {report['startup_conversions']}")
+    print(f"power_mw = {power_mw(currents, corner['vdd']):.4g}")
+    print(f"cpu_minutes = {cpu_minutes:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+import re
+
+import pytest
+
+from oroval import record
+
+
+def test_power_counts_every_source_at_its_own_voltage():
+    # 1 mA out of VDD at 1.8 V and 10 uA out of VREFP at 1.1 V
+    currents = {"ivdd": -1e-3, "irefp": -10e-6, "irefn": 0.0, "icm": 0.0}
+    assert record.power_mw(currents, 1.8) == pytest.approx(1.8 + 0.011)
+
+
+def test_power_sign_follows_the_source_direction():
+    # current sunk by VREFN is power returned to it, and VDD at 1.62 V scales its share
+    currents = {"ivdd": -2e-3, "irefp": 0.0, "irefn": 20e-6, "icm": 0.0}
+    assert record.power_mw(currents, 1.62) == pytest.approx(3.24 - 0.01)
+
+
+def test_power_needs_every_source():
+    with pytest.raises(KeyError):
+        record.power_mw({"ivdd": -1e-3}, 1.8)
+
+
+def trim_levels(code, vdd=1.8):
+    lines, _ = record.stimulus(vdd, conversions=100, cycles=49, spare=25, trim_code=code)
+    levels = {}
+    for line in lines:
+        found = re.match(r"vtrim(\d) trim\d 0 pwl\(0 0 \S+ (\S+)\)", line)
+        if found:
+            levels[int(found[1])] = float(found[2])
+    return [levels[bit] for bit in range(4)]
+
+
+@pytest.mark.parametrize("code, expected", [(8, [0, 0, 0, 1.8]), (1, [1.8, 0, 0, 0]), (6, [0, 1.8, 1.8, 0])])
+def test_trim_code_sets_pins_lsb_first(code, expected):
+    assert trim_levels(code) == expected
+
+
+def test_input_is_coherent_and_at_the_stated_level():
+    lines, stop = record.stimulus(1.8, conversions=100, cycles=49, spare=25, trim_code=8)
+    positive = next(line for line in lines if line.startswith("vinp "))
+    offset, amplitude, frequency = map(float, re.search(r"sin\((\S+) (\S+) (\S+)\)", positive).groups())
+    assert frequency == pytest.approx(4.9e6)
+    # -0.5 dBFS of 1.2 V peak-to-peak differential is 0.566 V peak, half of it on each side
+    assert 2 * amplitude == pytest.approx(0.6 * 10 ** (-0.5 / 20), rel=1e-4)
+    assert stop == pytest.approx(12.5e-6)
