@@ -4,9 +4,17 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 PYTHON   ?= python3
 
-.PHONY: all netlist rtl test record signoff check clean
+.PHONY: all setup netlist rtl test record signoff check clean
 
-all: netlist rtl
+all: setup netlist rtl
+
+# PYTHON PACKAGES
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # LEAF NETLISTS
 netlist: $(NETLISTS)

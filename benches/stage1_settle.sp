@@ -38,15 +38,16 @@ xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e
 xs2 o1p o1n o2p o2n d2h d2hb d2l d2lb vrefp vrefn vcm tap3 tap5 ib2 p2 p2b p2e p2eb p1 p1b vdd vss stage_backend
 
 .save v(o1p) v(o1n) v(p2e) v(p2) v(p2d) v(d1h) v(d1l)
-.tran 0.05n 1050n uic
+.tran 1n 1050n uic
 
 .control
 run
 * The end of the gain phase is where stage 2's bottom-plate switch opens.
 meas tran t_end when v(p2e)=0.9 fall=2
 meas tran t_final when v(p2e)=0.9 fall=3
-meas tran residue_end find v(o1p,o1n) at=$&t_end
-meas tran residue_final find v(o1p,o1n) at=$&t_final
+let residue = v(o1p) - v(o1n)
+meas tran residue_end find residue at=$&t_end
+meas tran residue_final find residue at=$&t_final
 meas tran d1h_end find v(d1h) at=$&t_end
 meas tran d1l_end find v(d1l) at=$&t_end
 let error_mv = abs(residue_end - residue_final) * 1000
