@@ -229,6 +229,7 @@ echo "cm_gain_phase_margin_deg = $&cm_gain_phase_margin_deg"
 echo "cm_hold_phase_margin_deg = $&cm_hold_phase_margin_deg"
 echo "cm_track_phase_margin_deg = $&cm_track_phase_margin_deg"
 echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
+rusage all
 .endc
 
 .end

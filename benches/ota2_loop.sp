@@ -150,6 +150,7 @@ echo "phase_margin_deg = $phase_margin_deg"
 echo "cm_gain_phase_margin_deg = $&cm_gain_phase_margin_deg"
 echo "cm_sampling_phase_margin_deg = $&cm_sampling_phase_margin_deg"
 echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
+rusage all
 .endc
 
 .end

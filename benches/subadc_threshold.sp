@@ -78,5 +78,6 @@ meas tran fine_upper find v(vd) at=fine_upper_time
 let lower_error_mv = 1000 * (fine_lower - fine_half) + 150
 let upper_error_mv = 1000 * (fine_upper - fine_half) - 150
 print lower_error_mv upper_error_mv
+rusage all
 .endc
 .end

@@ -4,7 +4,7 @@ import argparse
 import resource
 import sys
 
-from . import ngspice, sinefit
+from . import ngspice, sinefit, trim
 
 PERIOD = 100e-9            # 10 MS/s
 CYCLES = 49                # input cycles in the fitted record
@@ -42,7 +42,7 @@ def stimulus(vdd, conversions, cycles, spare, trim_code):
     return lines, stop
 
 
-def deck(vdd, conversions=100, cycles=CYCLES, spare=25, trim_code=8):
+def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8):
     lines, stop = stimulus(vdd, conversions, cycles, spare, trim_code)
     decisions = "d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f1 f2 f3"
     start = spare * PERIOD
@@ -53,14 +53,15 @@ def deck(vdd, conversions=100, cycles=CYCLES, spare=25, trim_code=8):
         f"xcore vinp vinn clk trim0 trim1 trim2 trim3 ibias vrefp vrefn vcm {decisions} vdd vss adc_core",
         f"xlogic clk rst_n {decisions} dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid adc_logic",
         ".save i(vvdd) i(vrefp) i(vrefn) i(vcm)",
-        "* KLU is faster on a circuit of this size; no .noise runs in this deck.",
-        ".option klu",
+        "* KLU is faster on a circuit of this size, and no .noise runs here. A reltol of 3e-4 moved",
+        "* stage 1's residue by 0.9 mV against 1e-4 in stage1_settle (0.1 LSB at the input) for a quarter less time.",
+        ".option klu reltol=3e-4",
         f".tran 1n {stop:g} uic",
         f".meas tran ivdd avg i(vvdd) from={start:g} to={stop:g}",
         f".meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
         f".meas tran irefn avg i(vrefn) from={start:g} to={stop:g}",
         f".meas tran icm avg i(vcm) from={start:g} to={stop:g}",
-        ".control", "run", ".endc",
+        ".control", "run", "rusage all", ".endc",
     ]
     return "\n".join(body) + "\n.end\n"
 
@@ -88,8 +89,11 @@ def main(argv=None):
     link.symlink_to(image)
     (folder / "codes.txt").unlink(missing_ok=True)
 
+    # The part is trimmed once, as in production, and keeps that code at the corner's supply and temperature.
+    code = trim.pick(trim.simulate(trim.CODES, trim.SEARCH_VDD, trim.SEARCH_TEMP, folder, "trim_search"))
+
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles), folder, "adc_record", minutes=85)
+    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles, trim_code=code), folder, "adc_record", minutes=85)
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
     rows = sinefit.read_codes(folder / "codes.txt")
     report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)
@@ -98,6 +102,7 @@ def main(argv=None):
     print(f"sndr_db = {report['sndr_db']:.4g}")
     print(f"startup_conversions = {report['startup_conversions']}")
     print(f"power_mw = {power_mw(currents, corner['vdd']):.4g}")
+    print(f"trim_code = {code}")
     print(f"cpu_minutes = {cpu_minutes:.3g}")
     return 0
 
