@@ -45,7 +45,9 @@ signoff: all
 
 # The whole check of a landing: tests, then sign-off, then what stays open.
 check: test
-	signoff run signoff/adc.toml; status=$$?; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
+	signoff run signoff/adc.toml; status=$$?; \
+	echo "CPU TIME OF EACH BENCH"; $(PYTHON) -m oroval.cputime build/signoff/adc/spec || status=1; \
+	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

@@ -59,6 +59,7 @@ def deck(codes, vdd, temp):
         "  echo \"p2_fall_code$trim = $&p2_fall\"",
         "  echo \"p2d_rise_code$trim = $&p2d_rise\"",
         "end",
+        "rusage all",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
