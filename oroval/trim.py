@@ -58,8 +58,9 @@ def deck(codes, vdd, temp):
         "  echo \"p2_rise_code$trim = $&p2_rise\"",
         "  echo \"p2_fall_code$trim = $&p2_fall\"",
         "  echo \"p2d_rise_code$trim = $&p2d_rise\"",
+        "  * reset clears ngspice's time account, so it is printed once for each code",
+        "  rusage all",
         "end",
-        "rusage all",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
