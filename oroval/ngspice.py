@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-                   r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+                   r"unable to open|undefined parameter|too (few|many) parameters|"
+                   r"already run and can not be reused|mismatched xspice", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 

@@ -56,12 +56,16 @@ def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8):
         "* KLU is faster on a circuit of this size, and no .noise runs here. A reltol of 3e-4 moved",
         "* stage 1's residue by 0.9 mV against 1e-4 in stage1_settle (0.1 LSB at the input) for a quarter less time.",
         ".option klu reltol=3e-4",
-        f".tran 1n {stop:g} uic",
-        f".meas tran ivdd avg i(vvdd) from={start:g} to={stop:g}",
-        f".meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
-        f".meas tran irefn avg i(vrefn) from={start:g} to={stop:g}",
-        f".meas tran icm avg i(vcm) from={start:g} to={stop:g}",
-        ".control", "run", "rusage all", ".endc",
+        "* The analysis is run from .control alone. With a .tran card as well, batch ngspice starts a second",
+        "* transient after the first, in which the spent Icarus image can no longer run.",
+        ".control",
+        f"tran 1n {stop:g} uic",
+        f"meas tran ivdd avg i(vvdd) from={start:g} to={stop:g}",
+        f"meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
+        f"meas tran irefn avg i(vrefn) from={start:g} to={stop:g}",
+        f"meas tran icm avg i(vcm) from={start:g} to={stop:g}",
+        "rusage all",
+        ".endc",
     ]
     return "\n".join(body) + "\n.end\n"
 
