@@ -47,6 +47,8 @@ signoff: all
 check: test
 	signoff run signoff/adc.toml; status=$$?; \
 	echo "CPU TIME OF EACH BENCH"; $(PYTHON) -m oroval.cputime build/signoff/adc/spec || status=1; \
+	echo "MISMATCH SAMPLES"; $(PYTHON) -m oroval.samples build/signoff/adc/spec/subadc_threshold \
+		upper_error_mv lower_error_mv || status=1; \
 	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:

@@ -8,7 +8,9 @@ The first stage has no front-end sample-and-hold. Its MDAC samples the input dir
 start of the gain phase it holds that sample with C2 closed around the OTA and C1 floating, while the
 stage-1 sub-ADC latches on the held output. Only then is the DAC applied and the gain of two formed,
 so the MDAC and the sub-ADC share one sampling instant at any input frequency. A current-starved delay
-cell, trimmed once in production through four pins, sets that delayed phase to 18 % of the gain phase.
+cell with its current sources between the inverter drains (I. Ahmed and D. A. Johns, "A High Bandwidth
+Power Scalable Sub-Sampling 10-Bit Pipelined ADC With Embedded Sample and Hold", Section IV.C), trimmed
+once in production through four pins, sets that delayed phase to 18 % of the gain phase.
 Five copies of one plain 1.5-bit stage and a 2-bit flash follow, and the SystemVerilog logic aligns
 the decisions and adds the overlapping codes.
 
@@ -23,15 +25,49 @@ the decisions and adds the overlapping codes.
 ## Results
 
 Every figure below is from the schematic with junction areas and estimated wire loads, simulated in
-ngspice through `signoff`. None is from an extracted layout, since nothing is drawn yet, and none is
-from the model, which is not built yet.
+ngspice by `make check` in a clean clone of commit e6987a0 (the CI run of that commit, 8 cores). None
+is from an extracted layout, since nothing is drawn yet, and none is from the model, which is not
+built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
+(1.98 V, 105 C, low R and C); a figure "at 105 C" is the slow corner at its hot end.
 
-RESULTS_TABLE
+| Row of the specification | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Code error from a best-fit sine, 100 conversions of 4.9 MHz at -0.5 dBFS | adc_record | at most 3 LSB | 0.65 LSB | 0.71 LSB | 0.62 LSB |
+| SNDR of the same record (no thermal noise) | adc_record | printed only | 48.8 dB | 49.4 dB | 49.5 dB |
+| Start-up from the supply ramp | adc_record | at most 20 conversions | 7 | 7 | 7 |
+| Power from VDD and the references at 10 MS/s | adc_record | at most 9 mW (stretch 4 mW) | 2.58 mW | 2.20 mW | 3.05 mW |
+| Residue settling, largest step | stage1_settle | at most 1.2 mV | 0.011 mV | 0.25 mV (0.014 mV at 105 C) | 0.012 mV |
+| Delayed phase after trim, 1.62 to 1.98 V and -40 to 105 C | delay_trim | 12 to 25 % | 17.7 to 21.0 % (code 8) | 17.0 to 21.1 % (code 11) | 17.5 to 20.2 % (code 6) |
+| Stage-1 sub-ADC threshold error, 3 sigma of 30 samples | subadc_threshold | within 60 mV | upper -24.2 to +31.9 mV, lower -27.0 to +23.4 mV | | |
+| ota1 open-loop gain in the gain-phase network | ota1_loop | at least 60 dB | 67.9 dB | 66.9 dB (64.5 dB at 105 C) | 67.4 dB |
+| ota1 phase margin, gain phase | ota1_loop | at least 60 deg | 86.3 | 72.9 (97.6 at 105 C) | 82.1 |
+| ota1 phase margin, hold | ota1_loop | at least 45 deg | 82.9 | 49.1 | 75.8 |
+| ota1 CM margin, worst of track, hold and gain | ota1_loop | at least 45 deg | 62.3 | 60.5 | 64.6 |
+| ota2 phase margin with stage 6's load | ota2_loop | at least 60 deg | 80.9 | 79.6 | 79.8 |
+| ota2 CM margin, worst network | ota2_loop | at least 45 deg | 66.7 | 65.3 | 68.4 |
+| Model SNDR at 4.9 MHz | adc_model | at least 46 dB | not built | not built | not built |
+
+The record trims the part first, as in production, by the search of the delay_trim bench at 1.8 V
+and 27 C (codes 8, 11 and 6 at tt, ss_cold and ff_hot). The sub-ADC thresholds have a mean of
++3.9 mV (upper) and -1.8 mV (lower) with a sigma of 9.4 and 8.4 mV over the 30 samples.
 
 The record's SNDR comes from transient devices, which are silent in ngspice, so it holds quantisation,
 distortion and settling but no thermal noise.
 
-CPU_TABLE
+The same run took these CPU times, one ngspice thread each, as ngspice accounts for its analyses:
+
+| Bench | tt | ss_cold | ff_hot | Plan |
+|---|---|---|---|---|
+| adc_record (112 conversions from the ramp, about 1,400 MOSFETs) | 45.5 min | 49.3 min | 42.9 min | 45 min |
+| stage1_settle (15 cycles) | 126 s | 157 s (95 s at 105 C) | 114 s | 2 min |
+| delay_trim (17 short runs), each supply and temperature point | 63 to 76 s | 68 to 75 s | 68 to 77 s | 1 min |
+| subadc_threshold, 30 samples | 410 s | | | 20 s a sample |
+| ota1_loop | 10 s | 6 s (7 s at 105 C) | 9 s | 30 s |
+| ota2_loop | 5 s | 7 s | 4 s | 30 s |
+
+The three records run side by side, so the whole check took about 52 minutes on 8 cores. The record
+is at its budget only because it runs at reltol 3e-4 (see doc/failures), and on a 2-core machine the
+three records alone would need about 2.3 hours, over CI's limit.
 
 ## Ports
 
