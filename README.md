@@ -65,9 +65,10 @@ The same run took these CPU times, one ngspice thread each, as ngspice accounts 
 | ota1_loop | 10 s | 6 s (7 s at 105 C) | 9 s | 30 s |
 | ota2_loop | 5 s | 7 s | 4 s | 30 s |
 
-The three records run side by side, so the whole check took about 52 minutes on 8 cores. The record
-is at its budget only because it runs at reltol 3e-4 (see doc/failures), and on a 2-core machine the
-three records alone would need about 2.3 hours, over CI's limit.
+The three records run side by side, so the whole check took about 52 minutes on 8 cores. Even at
+reltol 3e-4 (see doc/failures) the record is at or a little over its budget of 45 minutes. The run
+needs about 170 CPU minutes in all, so on a 2-core machine it would take 90 to 100 minutes, near
+CI's limit of 120.
 
 ## Ports
 
