@@ -1,20 +1,10 @@
 """Mean and sigma of each figure over the mismatch samples of a sign-off run, read from the run logs."""
 
-import re
 import statistics
 import sys
 from pathlib import Path
 
-VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-def figures(log_text, names):
-    """The last value printed under each name; a missing name raises."""
-    found = {name: float(value) for name, value in VALUE.findall(log_text)}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"no value for {', '.join(missing)}")
-    return {name: found[name] for name in names}
+from .ngspice import measures
 
 
 def summary(bench_folder, names):
@@ -22,7 +12,7 @@ def summary(bench_folder, names):
     groups = {}
     for folder in sorted(Path(bench_folder).glob("*_sample_*")):
         corner = folder.name.split("_sample_")[0]
-        values = figures((folder / "run.log").read_text(errors="replace"), names)
+        values = measures((folder / "run.log").read_text(errors="replace"), names)
         for name, value in values.items():
             groups.setdefault((corner, name), []).append(value)
     if not groups:

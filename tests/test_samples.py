@@ -1,6 +1,6 @@
 import pytest
 
-from oroval import samples
+from oroval import ngspice, samples
 
 
 def write_sample(root, corner, number, upper, lower):
@@ -19,7 +19,7 @@ def test_mean_and_sigma_per_figure(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, 1.0, 2.0)
-    with pytest.raises(ValueError):
+    with pytest.raises(ngspice.SimulationError):
         samples.summary(tmp_path, ["upper_error_mv", "offset_mv"])
 
 
