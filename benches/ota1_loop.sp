@@ -1,5 +1,9 @@
 * ota1 loop gain in the track, hold and gain-phase networks
 *
+* Each network holds the real stage 1 around the OTA: its MDAC with the switch states of that
+* phase, both boot switches, both comparators, and stage 2's MDAC in its own phase as the load.
+* Wire estimates are left out, which is conservative for a single-stage OTA.
+*
 * The differential loop is broken at the OTA input: a 1 MH inductor carries DC from the summing
 * node and a 1 F capacitor carries the test signal. A replica OTA (xb*) has its inputs on the
 * summing nodes and its outputs forced to the outputs of the OTA under test, so the summing node
@@ -9,19 +13,29 @@
 * The common-mode loop is broken at the CMFB control node. The test signal drives the control
 * node of the OTA under test through 1 F, and the return is read on the same node of the replica,
 * which sees the same output voltages through its own sense and share capacitors. The control
-* nodes get their DC level through 1 MH from a servo that puts the output common mode at VCM,
-* standing in for the charge that the switched capacitors settle to. The servo is filtered to DC
-* so that it adds nothing to the return.
+* nodes get their DC level through 1 MH from a servo that holds the sense capacitors at VBN minus
+* VCM, the voltage that the refresh capacitors carry, which is where the switched-capacitor loop
+* settles. The servo is filtered to DC so that it adds nothing to the return.
 *
 * Loop gain is minus return over injection, and phase margin is 180 degrees plus its phase at
 * the unity crossing.
+.include build/xschem/bias.spice
+.include build/xschem/ota1.spice
+.include build/xschem/mdac1.spice
+.include build/xschem/boot_switch.spice
+.include build/xschem/mdac2.spice
+.include build/xschem/comparator.spice
 
 .param vdd=1.8
 
-* SUPPLIES AND BIAS
+* SUPPLIES, BIAS AND REFERENCES
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0.8
+vrefp vrefp 0 1.1
+vrefn vrefn 0 0.5
+vtap5 tap5 0 0.875
+vtap3 tap3 0 0.725
 ibias1 vdd ibias1 20u
 ibias2 vdd ibias2 20u
 xbias1 ibias1 ibg ibgb ibgb ibh ibh ibhb ibhb vdd vss bias
@@ -38,139 +52,114 @@ vdn dn 0 dc 0 ac 0
 vcmt cmt 0 dc 0 ac 0
 
 * GAIN PHASE
-xag iapg iang oapg oang vcm ibg lo hi hi lo vdd vss ota1
-xbg xpg xng obpg obng vcm ibgb lo hi hi lo vdd vss ota1
-ebpg obpg 0 oapg 0 1
-ebng obng 0 oang 0 1
-lipg iapg xpg 1meg
-ling iang xng 1meg
-cipg iapg jpg 1
-cing iang jng 1
-ejpg jpg 0 vol='v(dp) + (v(xpg) + v(xng))/2'
-ejng jng 0 vol='v(dn) + (v(xpg) + v(xng))/2'
-ecmg rawg 0 vol='min(1.2, max(0.3, 0.75 + 200*((v(oapg) + v(oang))/2 - 0.8)))'
+* C1 on VCM, C2 around the OTA, stage 2 sampling.
+xag iagp iagn oagp oagn vcm ibg lo hi hi lo hi lo vdd vss ota1
+xbg xgp xgn obgp obgn vcm ibgb lo hi hi lo hi lo vdd vss ota1
+ebgp obgp 0 oagp 0 1
+ebgn obgn 0 oagn 0 1
+ligp iagp xgp 1meg
+lign iagn xgn 1meg
+cigp iagp jgp 1
+cign iagn jgn 1
+ejgp jgp 0 vol='v(dp) + (v(xgp) + v(xgn))/2'
+ejgn jgn 0 vol='v(dn) + (v(xgp) + v(xgn))/2'
+ecmg rawg 0 vol='(v(oagp) + v(oagn))/2 + v(ibg) - v(vcm)'
 rsvg rawg srvg 1e9
 csvg srvg 0 1
 lcag srvg xag.vcmfb 1meg
 lcbg srvg xbg.vcmfb 1meg
 ccag xag.vcmfb cmt 1
-lxpg xpg vcm 1meg
-lxng xng vcm 1meg
-
-xc2pg1 oapg xng sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc2pg2 oapg xng sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc2ng1 oang xpg sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc2ng2 oang xpg sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc1pg1 xpg vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc1pg2 xpg vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc1ng1 xng vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc1ng2 xng vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-
-* stage-2 sampling switch and caps, two comparators, wire
-xspng spg hi oapg vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xsppg spg lo oapg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
-xsnng sng hi oang vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xsnpg sng lo oang vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
-xcspg1 spg vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcspg2 spg vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcsng1 sng vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcsng2 sng vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcqpg oapg vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=2
-xcqng oang vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=2
-xcwpg oapg vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1
-xcwng oang vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1
-
+lxgp xgp vcm 1meg
+lxgn xgn vcm 1meg
+ringp vcm vigp 50
+ringn vcm vign 50
+xbpg vigp tpgp t1gp lo hi vdd vss boot_switch
+xbng vign tpgn t1gn lo hi vdd vss boot_switch
+ltgp t1gp vcm 1meg
+ltgn t1gn vcm 1meg
+xmg tpgp tpgn t1gp t1gn xgn xgp oagp oagn vrefp vrefn vcm lo hi lo hi hi lo hi lo vdd vss mdac1
+x2g oagp oagn s2gp s2gn vcm vcm vrefp vrefn vcm lo hi lo hi lo hi lo hi lo hi vdd vss mdac2
+lsgp s2gp vcm 1meg
+lsgn s2gn vcm 1meg
+xcug oagp oagn tap5 tap3 lo qug qbug vug vdd vss comparator
+xclg oagp oagn tap3 tap5 lo qlg qblg vlg vdd vss comparator
 * HOLD
-xah iaph ianh oaph oanh vcm ibh lo hi hi lo vdd vss ota1
-xbh xph xnh obph obnh vcm ibhb lo hi hi lo vdd vss ota1
-ebph obph 0 oaph 0 1
-ebnh obnh 0 oanh 0 1
-liph iaph xph 1meg
-linh ianh xnh 1meg
-ciph iaph jph 1
-cinh ianh jnh 1
-ejph jph 0 vol='v(dp) + (v(xph) + v(xnh))/2'
-ejnh jnh 0 vol='v(dn) + (v(xph) + v(xnh))/2'
-ecmh rawh 0 vol='min(1.2, max(0.3, 0.75 + 200*((v(oaph) + v(oanh))/2 - 0.8)))'
+* C1 floats on the open DAC switches, C2 around the OTA, stage 2 sampling.
+xah iahp iahn oahp oahn vcm ibh lo hi hi lo hi lo vdd vss ota1
+xbh xhp xhn obhp obhn vcm ibhb lo hi hi lo hi lo vdd vss ota1
+ebhp obhp 0 oahp 0 1
+ebhn obhn 0 oahn 0 1
+lihp iahp xhp 1meg
+lihn iahn xhn 1meg
+cihp iahp jhp 1
+cihn iahn jhn 1
+ejhp jhp 0 vol='v(dp) + (v(xhp) + v(xhn))/2'
+ejhn jhn 0 vol='v(dn) + (v(xhp) + v(xhn))/2'
+ecmh rawh 0 vol='(v(oahp) + v(oahn))/2 + v(ibh) - v(vcm)'
 rsvh rawh srvh 1e9
 csvh srvh 0 1
 lcah srvh xah.vcmfb 1meg
 lcbh srvh xbh.vcmfb 1meg
 ccah xah.vcmfb cmt 1
-lxph xph vcm 1meg
-lxnh xnh vcm 1meg
-
-* C1 floats, so only a 5 fF estimate of its open plate and switch junctions stays on the summing node
-xc2ph1 oaph xnh sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc2ph2 oaph xnh sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc2nh1 oanh xph sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc2nh2 oanh xph sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xc1ph xph vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
-xc1nh xnh vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
-
-xspnh sph hi oaph vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xspph sph lo oaph vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
-xsnnh snh hi oanh vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xsnph snh lo oanh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
-xcsph1 sph vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcsph2 sph vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcsnh1 snh vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcsnh2 snh vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcqph oaph vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=2
-xcqnh oanh vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=2
-xcwph oaph vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1
-xcwnh oanh vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1
-
+lxhp xhp vcm 1meg
+lxhn xhn vcm 1meg
+rinhp vcm vihp 50
+rinhn vcm vihn 50
+xbph vihp tphp t1hp lo hi vdd vss boot_switch
+xbnh vihn tphn t1hn lo hi vdd vss boot_switch
+lthp t1hp vcm 1meg
+lthn t1hn vcm 1meg
+xmh tphp tphn t1hp t1hn xhn xhp oahp oahn vrefp vrefn vcm lo hi lo hi lo lo hi lo vdd vss mdac1
+x2h oahp oahn s2hp s2hn vcm vcm vrefp vrefn vcm lo hi lo hi lo hi lo hi lo hi vdd vss mdac2
+lshp s2hp vcm 1meg
+lshn s2hn vcm 1meg
+xcuh oahp oahn tap5 tap3 lo quh qbuh vuh vdd vss comparator
+xclh oahp oahn tap3 tap5 lo qlh qblh vlh vdd vss comparator
 * TRACK
-* Outputs shorted inside the OTA, summing nodes on VCM through the bottom-plate switches, C1 and
-* C2 on the input source, stage 2 in its own amplify phase behind open switches.
-xat iapt iant oapt oant vcm ibt hi lo lo hi vdd vss ota1
-xbt xpt xnt obpt obnt vcm ibtb hi lo lo hi vdd vss ota1
-ebpt obpt 0 oapt 0 1
-ebnt obnt 0 oant 0 1
-lipt iapt xpt 1meg
-lint iant xnt 1meg
-cipt iapt jpt 1
-cint iant jnt 1
-ejpt jpt 0 vol='v(dp) + (v(xpt) + v(xnt))/2'
-ejnt jnt 0 vol='v(dn) + (v(xpt) + v(xnt))/2'
-ecmt rawt 0 vol='min(1.2, max(0.3, 0.75 + 200*((v(oapt) + v(oant))/2 - 0.8)))'
+* Outputs shorted inside the OTA, summing nodes on VCM, C1 and C2 on the input source through the
+* boot switches, stage 2 amplifying behind its open input switches.
+xat iatp iatn oatp oatn vcm ibt hi lo lo hi lo hi vdd vss ota1
+xbt xtp xtn obtp obtn vcm ibtb hi lo lo hi lo hi vdd vss ota1
+ebtp obtp 0 oatp 0 1
+ebtn obtn 0 oatn 0 1
+litp iatp xtp 1meg
+litn iatn xtn 1meg
+citp iatp jtp 1
+citn iatn jtn 1
+ejtp jtp 0 vol='v(dp) + (v(xtp) + v(xtn))/2'
+ejtn jtn 0 vol='v(dn) + (v(xtp) + v(xtn))/2'
+ecmt rawt 0 vol='(v(oatp) + v(oatn))/2 + v(ibt) - v(vcm)'
 rsvt rawt srvt 1e9
 csvt srvt 0 1
 lcat srvt xat.vcmfb 1meg
 lcbt srvt xbt.vcmfb 1meg
 ccat xat.vcmfb cmt 1
-
-xbpt xpt hi vcm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xbnt xnt hi vcm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xc12pt1 xpt vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=4
-xc12nt1 xnt vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=4
-
-xspnt spt lo oapt vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xsppt spt hi oapt vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
-xsnnt snt lo oant vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xsnpt snt hi oant vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
-xcspt spt vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=2
-xcsnt snt vcm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=2
-xcqpt oapt vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=2
-xcqnt oant vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=2
-xcwpt oapt vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1
-xcwnt oant vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1
-
+lxtp xtp vcm 1meg
+lxtn xtn vcm 1meg
+rintp vcm vitp 50
+rintn vcm vitn 50
+xbpt vitp tptp t1tp hi lo vdd vss boot_switch
+xbnt vitn tptn t1tn hi lo vdd vss boot_switch
+lttp t1tp vcm 1meg
+lttn t1tn vcm 1meg
+xmt tptp tptn t1tp t1tn xtn xtp oatp oatn vrefp vrefn vcm lo hi lo hi lo hi lo hi vdd vss mdac1
+x2t oatp oatn s2tp s2tn vcm vcm vrefp vrefn vcm lo hi lo hi hi lo hi lo hi lo vdd vss mdac2
+lstp s2tp vcm 1meg
+lstn s2tn vcm 1meg
+xcut oatp oatn tap5 tap3 lo qut qbut vut vdd vss comparator
+xclt oatp oatn tap3 tap5 lo qlt qblt vlt vdd vss comparator
 .control
 set num_threads=1
 op
-echo "gain_out_cm = $&v(oapg)"
-echo "track_out_cm = $&v(oapt)"
-
-* DIFFERENTIAL LOOPS
+echo "gain_out_cm = $&v(oagp)"
+echo "track_out_cm = $&v(oatp)"
 alter vdp ac = 0.5
 alter vdn ac = -0.5
 ac dec 40 1e4 1e10
-let inj_g = v(iapg) - v(iang)
-let t_g = -(v(xpg) - v(xng)) / inj_g
-let a_g = (v(oapg) - v(oang)) / inj_g
-let t_h = -(v(xph) - v(xnh)) / (v(iaph) - v(ianh))
+let inj_g = v(iagp) - v(iagn)
+let t_g = -(v(xgp) - v(xgn)) / inj_g
+let a_g = (v(oagp) - v(oagn)) / inj_g
+let t_h = -(v(xhp) - v(xhn)) / (v(iahp) - v(iahn))
 let tdb_g = db(t_g)
 let tph_g = 180/pi*cph(t_g)
 let adb_g = db(a_g)
@@ -193,8 +182,6 @@ set gbw_mhz = "$&gbw_mhz"
 set crossing_mhz = "$&crossing_mhz"
 set phase_margin_deg = "$&phase_margin_deg"
 set hold_phase_margin_deg = "$&hold_phase_margin_deg"
-
-* COMMON-MODE LOOPS
 alter vdp ac = 0
 alter vdn ac = 0
 alter vcmt ac = 1
@@ -212,8 +199,6 @@ meas ac cm_gain_phase_at_crossing find tcph_g when tcdb_g=0 cross=1
 meas ac cm_hold_phase_at_crossing find tcph_h when tcdb_h=0 cross=1
 meas ac cm_track_phase_at_crossing find tcph_t when tcdb_t=0 cross=1
 meas ac cm_track_crossing_hz when tcdb_t=0 cross=1
-
-* FIGURES
 let cm_gain_phase_margin_deg = 180 + cm_gain_phase_at_crossing
 let cm_hold_phase_margin_deg = 180 + cm_hold_phase_at_crossing
 let cm_track_phase_margin_deg = 180 + cm_track_phase_at_crossing

@@ -1,4 +1,15 @@
 * stage1_settle: residue settling of stage 1 for its largest step, stage 2 as load
+.include build/xschem/clock_gen.spice
+.include build/xschem/delay_cell.spice
+.include build/xschem/bias.spice
+.include build/xschem/ref_ladder.spice
+.include build/xschem/comparator.spice
+.include build/xschem/dac_logic.spice
+.include build/xschem/ota2.spice
+.include build/xschem/mdac2.spice
+.include build/xschem/boot_switch.spice
+.include build/xschem/mdac1.spice
+.include build/xschem/ota1.spice
 .include spice/stage1.spice
 .include spice/stage_backend.spice
 .param vdd=1.8
@@ -41,11 +52,12 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_gen
 xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell
 xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ibd vdd vss bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ref_ladder
-xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e p2 p2b p2d vdd vss stage1
+xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e p2 p2b p2e p2eb p2d vdd vss stage1
 xs2 o1p o1n o2p o2n d2h d2hb d2l d2lb vrefp vrefn vcm tap3 tap5 ib2 p2 p2b p2e p2eb p1 p1b vdd vss stage_backend
 
 .csparam clk_edge={0.5*vdd}
-.save v(clk) v(o1p) v(o1n) v(p2e) v(p2) v(p2d) v(d1h) v(d1l)
+.csparam p2d_start={0.2*vdd}
+.save v(clk) v(o1p) v(o1n) v(p2e) v(p2) v(p2d) v(d1h) v(d1l) v(vinp) v(vinn) v(vcm)
 .tran 1n 2200n uic
 
 .control
@@ -61,6 +73,27 @@ meas tran d1h_end find v(d1h) at=$&t_end
 meas tran d1l_end find v(d1l) at=$&t_end
 let error_mv = abs(residue_end - residue_final) * 1000
 print error_mv
+
+* HELD OUTPUT AND COMMON MODE
+* The held output is read as P2D starts to rise, before the comparators kick it, against the
+* input that the bottom-plate switch sampled. The track common mode is read 2 ns before the
+* gain phase that is measured.
+meas tran t_latch when v(p2d)=$&p2d_start rise=13
+meas tran t_sample when v(clk)=$&clk_edge rise=13
+let held = v(o1p) - v(o1n)
+let input = v(vinp) - v(vinn)
+let out_cm = (v(o1p) + v(o1n))/2 - v(vcm)
+meas tran held_end find held at=$&t_latch
+meas tran input_sampled find input at=$&t_sample
+meas tran cm_hold find out_cm at=$&t_latch
+meas tran cm_gain find out_cm at=$&t_end
+let t_track = t_sample - 2n
+meas tran cm_track find out_cm at=$&t_track
+let held_error_pct = 100 * (held_end / input_sampled - 1)
+let cm_gain_mv = 1000 * cm_gain
+let cm_track_mv = 1000 * cm_track
+let cm_hold_mv = 1000 * cm_hold
+print held_error_pct cm_gain_mv cm_track_mv cm_hold_mv
 rusage all
 .endc
 .end

@@ -6,10 +6,11 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VOUT}
-C {ipin.sym} -300 60 0 0 {name=p3 lab=CK}
-C {ipin.sym} -300 90 0 0 {name=p4 lab=CKB}
-C {iopin.sym} -300 120 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 150 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -300 60 0 0 {name=p7 lab=VOUT1}
+C {ipin.sym} -300 90 0 0 {name=p3 lab=CK}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=CKB}
+C {iopin.sym} -300 150 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 180 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS L=0.15 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -19,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VOUT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {main switch, Ron about 90 ohm at tt with VDD across the gate} 40 40 0 0 0.2 0.2 {}
+T {C2 switch, Ron about 140 ohm at tt with VDD across the gate} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,3 +105,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CB model=cap_mim_m3_1 W=9.85
 C {lab_pin.sym} 900 170 0 0 {name=l37 lab=TOP}
 C {lab_pin.sym} 900 230 0 0 {name=l38 lab=BOT}
 T {200 fF bootstrap, about 10 times the gate load} 940 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l39 lab=VIN}
+C {lab_pin.sym} -20 400 0 0 {name=l40 lab=GATE}
+C {lab_pin.sym} 20 430 0 0 {name=l41 lab=VOUT1}
+C {lab_pin.sym} 20 400 0 0 {name=l42 lab=VSS}
+T {C1 switch on the same boosted gate. C1 floats in the hold, so its channel charge reaches the held output, and W = 2 keeps that under 0.7 %} 60 440 0 0 0.2 0.2 {}

@@ -6,20 +6,20 @@ S {}
 E {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=TPP}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=TPN}
-C {iopin.sym} -300 60 0 0 {name=p3 lab=VGP}
-C {iopin.sym} -300 90 0 0 {name=p4 lab=VGN}
-C {iopin.sym} -300 120 0 0 {name=p5 lab=OUTP}
-C {iopin.sym} -300 150 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -300 180 0 0 {name=p7 lab=VREFP}
-C {ipin.sym} -300 210 0 0 {name=p8 lab=VREFN}
-C {ipin.sym} -300 240 0 0 {name=p9 lab=VCM}
-C {ipin.sym} -300 270 0 0 {name=p10 lab=A}
-C {ipin.sym} -300 300 0 0 {name=p11 lab=AB}
-C {ipin.sym} -300 330 0 0 {name=p12 lab=B}
-C {ipin.sym} -300 360 0 0 {name=p13 lab=BB}
-C {ipin.sym} -300 390 0 0 {name=p14 lab=M}
-C {ipin.sym} -300 420 0 0 {name=p15 lab=P1}
-C {ipin.sym} -300 450 0 0 {name=p16 lab=P1B}
+C {iopin.sym} -300 60 0 0 {name=p22 lab=T1P}
+C {iopin.sym} -300 90 0 0 {name=p23 lab=T1N}
+C {iopin.sym} -300 120 0 0 {name=p3 lab=VGP}
+C {iopin.sym} -300 150 0 0 {name=p4 lab=VGN}
+C {iopin.sym} -300 180 0 0 {name=p5 lab=OUTP}
+C {iopin.sym} -300 210 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=VREFP}
+C {ipin.sym} -300 270 0 0 {name=p8 lab=VREFN}
+C {ipin.sym} -300 300 0 0 {name=p9 lab=VCM}
+C {ipin.sym} -300 330 0 0 {name=p10 lab=A}
+C {ipin.sym} -300 360 0 0 {name=p11 lab=AB}
+C {ipin.sym} -300 390 0 0 {name=p12 lab=B}
+C {ipin.sym} -300 420 0 0 {name=p13 lab=BB}
+C {ipin.sym} -300 450 0 0 {name=p14 lab=M}
 C {ipin.sym} -300 480 0 0 {name=p17 lab=P1E}
 C {ipin.sym} -300 510 0 0 {name=p18 lab=P2}
 C {ipin.sym} -300 540 0 0 {name=p19 lab=P2B}
@@ -41,25 +41,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2Pb model=cap_mim_m3_1 W=6.9 
 C {lab_pin.sym} 900 -30 0 0 {name=l7 lab=VGP}
 C {lab_pin.sym} 900 30 0 0 {name=l8 lab=TPP}
 T {C2 unit, 100 fF, matched to C1} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MS1NP L=0.35 W=5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=T1P}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=P1}
-C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=TPP}
-C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=VSS}
-T {joins C1 to the sampled node; LVT, since a standard gate at 0.8 V is 27 kOhm at ss, 1.62 V and -40 C} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MS1PP L=0.35 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=TPP}
-C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=P1B}
-C {lab_pin.sym} 1520 30 0 0 {name=l15 lab=T1P}
-C {lab_pin.sym} 1520 0 0 0 {name=l16 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MBOTP L=0.35 W=5.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,25 +116,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=C2Nb model=cap_mim_m3_1 W=6.
 C {lab_pin.sym} 900 370 0 0 {name=l47 lab=VGN}
 C {lab_pin.sym} 900 430 0 0 {name=l48 lab=TPN}
 T {C2 unit, 100 fF, matched to C1} 940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MS1NN L=0.35 W=5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l49 lab=T1N}
-C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=P1}
-C {lab_pin.sym} 1220 430 0 0 {name=l51 lab=TPN}
-C {lab_pin.sym} 1220 400 0 0 {name=l52 lab=VSS}
-T {joins C1 to the sampled node; LVT, since a standard gate at 0.8 V is 27 kOhm at ss, 1.62 V and -40 C} 1240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MS1PN L=0.35 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=l53 lab=TPN}
-C {lab_pin.sym} 1480 400 0 0 {name=l54 lab=P1B}
-C {lab_pin.sym} 1520 430 0 0 {name=l55 lab=T1N}
-C {lab_pin.sym} 1520 400 0 0 {name=l56 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MBOTN L=0.35 W=5.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -94,7 +94,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 580 240 0 0 {name=l39 lab=IB}
 C {lab_pin.sym} 620 240 0 0 {name=l40 lab=VSS}
 T {tail unit, eight copies of the bias diode} 660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPSP L=0.5 W=112.0 nf=14 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPSP L=0.5 W=104 nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 620 450 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 620 510 0 0 {name=l42 lab=FP}
 C {lab_pin.sym} 580 480 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 620 480 0 0 {name=l44 lab=VDD}
-T {top source, seven PMOS units, half the tail plus the sinks} 660 520 0 0 0.2 0.2 {}
+T {top source, 13 fingers of the PMOS unit, so that the sinks balance with the control node at VBN although the tail sits near triode} 660 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 720 0 0 {name=MPCP L=0.5 W=28.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,7 +148,7 @@ C {lab_pin.sym} 620 1710 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 580 1680 0 0 {name=l63 lab=VCMFB}
 C {lab_pin.sym} 620 1680 0 0 {name=l64 lab=VSS}
 T {CMFB-controlled sink unit} 660 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPSN L=0.5 W=112.0 nf=14 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPSN L=0.5 W=104 nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l66 lab=FN}
 C {lab_pin.sym} 1180 0 0 0 {name=l67 lab=VBP}
 C {lab_pin.sym} 1220 0 0 0 {name=l68 lab=VDD}
-T {top source, seven PMOS units, half the tail plus the sinks} 1260 40 0 0 0.2 0.2 {}
+T {top source, 13 fingers of the PMOS unit, so that the sinks balance with the control node at VBN although the tail sits near triode} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MPCN L=0.5 W=28.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -283,153 +283,155 @@ C {lab_pin.sym} 1820 1470 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1780 1440 0 0 {name=l123 lab=VCN}
 C {lab_pin.sym} 1820 1440 0 0 {name=l124 lab=VSS}
 T {small W/L diode leaves the sinks about 0.2 V} 1860 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1680 0 0 {name=MSN L=0.15 W=4.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1680 0 0 {name=MSN L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1650 0 0 {name=l125 lab=OUTP}
 C {lab_pin.sym} 1820 1710 0 0 {name=l126 lab=OUTN}
 C {lab_pin.sym} 1780 1680 0 0 {name=l127 lab=PS}
 C {lab_pin.sym} 1820 1680 0 0 {name=l128 lab=VSS}
-T {output short, NMOS half} 1860 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MSP L=0.15 W=8.0 nf=2 mult=1
+T {output short, NMOS half, LVT} 1860 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MSP L=0.35 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l129 lab=OUTP}
 C {lab_pin.sym} 2420 30 0 0 {name=l130 lab=OUTN}
 C {lab_pin.sym} 2380 0 0 0 {name=l131 lab=PSB}
 C {lab_pin.sym} 2420 0 0 0 {name=l132 lab=VDD}
-T {output short, PMOS half} 2460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=CCP model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+T {output short, PMOS half, LVT} 2460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=CCP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 210 0 0 {name=l133 lab=VCMFB}
 C {lab_pin.sym} 2400 270 0 0 {name=l134 lab=OUTP}
-T {sense cap, always across output and control} 2460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 480 0 0 {name=CSP model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+T {sense cap, about 145 fF, large against the charge the switches leave on the control node} 2460 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 480 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 450 0 0 {name=l135 lab=CBP}
 C {lab_pin.sym} 2400 510 0 0 {name=l136 lab=CAP}
-T {refresh cap, same as the sense cap} 2460 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MSAP L=0.15 W=1 nf=1 mult=1
+T {refresh cap, about 100 fF} 2460 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 720 0 0 {name=MSAP L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 690 0 0 {name=l137 lab=OUTP}
 C {lab_pin.sym} 2420 750 0 0 {name=l138 lab=CAP}
 C {lab_pin.sym} 2380 720 0 0 {name=l139 lab=PA}
 C {lab_pin.sym} 2420 720 0 0 {name=l140 lab=VSS}
-T {share to output in the amplify phase} 2460 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 960 0 0 {name=MSAPB L=0.15 W=2 nf=1 mult=1
+T {share to output in the amplify phase, LVT since neither standard device clears its threshold at 0.8 V at ss, 1.62 V and -40 C} 2460 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 960 0 0 {name=MSAPB L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 930 0 0 {name=l141 lab=OUTP}
 C {lab_pin.sym} 2420 990 0 0 {name=l142 lab=CAP}
 C {lab_pin.sym} 2380 960 0 0 {name=l143 lab=PAB}
 C {lab_pin.sym} 2420 960 0 0 {name=l144 lab=VDD}
 T {complement for full output swing} 2460 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MSVP L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MSVP L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l145 lab=VCM}
 C {lab_pin.sym} 2420 1230 0 0 {name=l146 lab=CAP}
 C {lab_pin.sym} 2380 1200 0 0 {name=l147 lab=PS}
 C {lab_pin.sym} 2420 1200 0 0 {name=l148 lab=VSS}
-T {refresh to VCM in the sampling phase} 2460 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1440 0 0 {name=MSVPB L=0.15 W=2 nf=1 mult=1
+T {refresh to VCM in the sampling phase, LVT} 2460 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1440 0 0 {name=MSVPB L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1410 0 0 {name=l149 lab=VCM}
 C {lab_pin.sym} 2420 1470 0 0 {name=l150 lab=CAP}
 C {lab_pin.sym} 2380 1440 0 0 {name=l151 lab=PSB}
 C {lab_pin.sym} 2420 1440 0 0 {name=l152 lab=VDD}
 T {complement, VCM sits mid-rail} 2460 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1680 0 0 {name=MSBP L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1680 0 0 {name=MSBP L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1650 0 0 {name=l153 lab=VCMFB}
 C {lab_pin.sym} 2420 1710 0 0 {name=l154 lab=CBP}
-C {lab_pin.sym} 2380 1680 0 0 {name=l155 lab=PA}
+C {lab_pin.sym} 2380 1680 0 0 {name=l155 lab=PAE}
 C {lab_pin.sym} 2420 1680 0 0 {name=l156 lab=VSS}
-T {share to control node, NMOS alone at about 0.7 V} 2460 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MSRP L=0.15 W=1 nf=1 mult=1
+T {share to control node, opened by the early phase while the residue is settled; minimum size, since its channel charge lands on the control node} 2460 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=MSRP L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l157 lab=IB}
 C {lab_pin.sym} 3020 30 0 0 {name=l158 lab=CBP}
 C {lab_pin.sym} 2980 0 0 0 {name=l159 lab=PS}
 C {lab_pin.sym} 3020 0 0 0 {name=l160 lab=VSS}
-T {refresh to the sink bias VBN} 3060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 240 0 0 {name=CCN model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+T {refresh to the sink bias VBN, minimum size for the same reason} 3060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 240 0 0 {name=CCN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 210 0 0 {name=l161 lab=VCMFB}
 C {lab_pin.sym} 3000 270 0 0 {name=l162 lab=OUTN}
-T {sense cap, always across output and control} 3060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 480 0 0 {name=CSN model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+T {sense cap, about 145 fF, large against the charge the switches leave on the control node} 3060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 480 0 0 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 450 0 0 {name=l163 lab=CBN}
 C {lab_pin.sym} 3000 510 0 0 {name=l164 lab=CAN}
-T {refresh cap, same as the sense cap} 3060 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 720 0 0 {name=MSAN L=0.15 W=1 nf=1 mult=1
+T {refresh cap, about 100 fF} 3060 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 720 0 0 {name=MSAN L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 690 0 0 {name=l165 lab=OUTN}
 C {lab_pin.sym} 3020 750 0 0 {name=l166 lab=CAN}
 C {lab_pin.sym} 2980 720 0 0 {name=l167 lab=PA}
 C {lab_pin.sym} 3020 720 0 0 {name=l168 lab=VSS}
-T {share to output in the amplify phase} 3060 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 960 0 0 {name=MSANB L=0.15 W=2 nf=1 mult=1
+T {share to output in the amplify phase, LVT since neither standard device clears its threshold at 0.8 V at ss, 1.62 V and -40 C} 3060 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 960 0 0 {name=MSANB L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 930 0 0 {name=l169 lab=OUTN}
 C {lab_pin.sym} 3020 990 0 0 {name=l170 lab=CAN}
 C {lab_pin.sym} 2980 960 0 0 {name=l171 lab=PAB}
 C {lab_pin.sym} 3020 960 0 0 {name=l172 lab=VDD}
 T {complement for full output swing} 3060 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=MSVN L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=MSVN L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1170 0 0 {name=l173 lab=VCM}
 C {lab_pin.sym} 3020 1230 0 0 {name=l174 lab=CAN}
 C {lab_pin.sym} 2980 1200 0 0 {name=l175 lab=PS}
 C {lab_pin.sym} 3020 1200 0 0 {name=l176 lab=VSS}
-T {refresh to VCM in the sampling phase} 3060 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1440 0 0 {name=MSVNB L=0.15 W=2 nf=1 mult=1
+T {refresh to VCM in the sampling phase, LVT} 3060 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1440 0 0 {name=MSVNB L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1410 0 0 {name=l177 lab=VCM}
 C {lab_pin.sym} 3020 1470 0 0 {name=l178 lab=CAN}
 C {lab_pin.sym} 2980 1440 0 0 {name=l179 lab=PSB}
 C {lab_pin.sym} 3020 1440 0 0 {name=l180 lab=VDD}
 T {complement, VCM sits mid-rail} 3060 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1680 0 0 {name=MSBN L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1680 0 0 {name=MSBN L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1650 0 0 {name=l181 lab=VCMFB}
 C {lab_pin.sym} 3020 1710 0 0 {name=l182 lab=CBN}
-C {lab_pin.sym} 2980 1680 0 0 {name=l183 lab=PA}
+C {lab_pin.sym} 2980 1680 0 0 {name=l183 lab=PAE}
 C {lab_pin.sym} 3020 1680 0 0 {name=l184 lab=VSS}
-T {share to control node, NMOS alone at about 0.7 V} 3060 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MSRN L=0.15 W=1 nf=1 mult=1
+T {share to control node, opened by the early phase while the residue is settled; minimum size, since its channel charge lands on the control node} 3060 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=MSRN L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 0 {name=l185 lab=IB}
 C {lab_pin.sym} 3620 30 0 0 {name=l186 lab=CBN}
 C {lab_pin.sym} 3580 0 0 0 {name=l187 lab=PS}
 C {lab_pin.sym} 3620 0 0 0 {name=l188 lab=VSS}
-T {refresh to the sink bias VBN} 3660 40 0 0 0.2 0.2 {}
+T {refresh to the sink bias VBN, minimum size for the same reason} 3660 40 0 0 0.2 0.2 {}
 T {CMFB clocking: CC sense the output common mode in every phase, so the CM loop stays closed
-while PS shorts the outputs. CS is charged to VCM minus VBN in PS, when the stage is idle,
-and shared with CC in PA. Moving charge only in the idle phase keeps the refresh kick out of
-the hold and the gain phase. The controlled sinks are two of three units, so the control
-node rests at VBN when the output common mode equals VCM.} -400 -400 0 0 0.3 0.3 {}
+while PS shorts the outputs. CS is charged to VCM minus VBN in PS and shared with CC in PA.
+Its control-node side opens on PAE, the early fall that also ends stage 2's sample, and its
+output side on PA, after that sample, so the output-side switches never kick a sampled residue.
+Every CMFB switch is LVT, since standard devices at 0.7 to 0.8 V do not turn on at ss, 1.62 V
+and -40 C. The controlled sinks are two of three units, so the control node rests at VBN when
+the output common mode equals VCM.} -400 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=OUTP}
@@ -440,5 +442,51 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=PS}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=PSB}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=PA}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=PAB}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
+C {ipin.sym} -400 400 0 0 {name=p13 lab=PAE}
+C {ipin.sym} -400 440 0 0 {name=p14 lab=PAEB}
+C {iopin.sym} -400 480 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -400 520 0 0 {name=p12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 240 0 0 {name=MSBPB L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 210 0 0 {name=l189 lab=CBP}
+C {lab_pin.sym} 3580 240 0 0 {name=l190 lab=PAEB}
+C {lab_pin.sym} 3620 270 0 0 {name=l191 lab=VCMFB}
+C {lab_pin.sym} 3620 240 0 0 {name=l192 lab=VDD}
+T {complement of MSBP, its holes offset part of the electrons} 3660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 480 0 0 {name=MSBNB L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 450 0 0 {name=l193 lab=CBN}
+C {lab_pin.sym} 3580 480 0 0 {name=l194 lab=PAEB}
+C {lab_pin.sym} 3620 510 0 0 {name=l195 lab=VCMFB}
+C {lab_pin.sym} 3620 480 0 0 {name=l196 lab=VDD}
+T {complement of MSBN} 3660 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 720 0 0 {name=MSRPB L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 690 0 0 {name=l197 lab=CBP}
+C {lab_pin.sym} 3580 720 0 0 {name=l198 lab=PSB}
+C {lab_pin.sym} 3620 750 0 0 {name=l199 lab=IB}
+C {lab_pin.sym} 3620 720 0 0 {name=l200 lab=VDD}
+T {complement of MSRP} 3660 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 960 0 0 {name=MSRNB L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 930 0 0 {name=l201 lab=CBN}
+C {lab_pin.sym} 3580 960 0 0 {name=l202 lab=PSB}
+C {lab_pin.sym} 3620 990 0 0 {name=l203 lab=IB}
+C {lab_pin.sym} 3620 960 0 0 {name=l204 lab=VDD}
+T {complement of MSRN} 3660 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1200 0 0 {name=CG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1170 0 0 {name=l205 lab=VCMFB}
+C {lab_pin.sym} 3600 1230 0 0 {name=l206 lab=VSS}
+T {control node to ground, about 200 fF: lowers the CM loop crossing with the outputs shorted} 3660 1240 0 0 0.2 0.2 {}
