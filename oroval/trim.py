@@ -13,7 +13,8 @@ SEARCH_TEMP = 27.0
 PERIOD = 100e-9
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 PHASE_LOAD_SIDE = 22       # um, cap_mim_m3_1, about 1 pF on each clock phase
-P2D_LOAD_SIDE = 4.8        # um, about 50 fF: two comparator clocks and the stage-1 DAC gate logic
+P2D_WIRE = "10f"           # the trunk estimate of adc_core
+HELD_MV = 80               # differential held output seen by the two comparators
 
 
 def deck(codes, vdd, temp):
@@ -42,7 +43,16 @@ def deck(codes, vdd, temp):
         "* LOADS",
         *[f"xload_{phase} {phase} vss sky130_fd_pr__cap_mim_m3_1 W={PHASE_LOAD_SIDE} L={PHASE_LOAD_SIDE} MF=1"
           for phase in PHASES],
-        f"xload_p2d p2d vss sky130_fd_pr__cap_mim_m3_1 W={P2D_LOAD_SIDE} L={P2D_LOAD_SIDE} MF=1",
+        "* P2D clocks both stage-1 comparators, which drive the DAC logic, and decide on a held",
+        "* output inside the thresholds, so that each latches the way it does in a conversion.",
+        f"vheldp heldp vss {0.8 + HELD_MV / 2000:g}",
+        f"vheldn heldn vss {0.8 - HELD_MV / 2000:g}",
+        "vtap5 tap5 vss 0.875",
+        "vtap3 tap3 vss 0.725",
+        "xupper heldp heldn tap5 tap3 p2d d1h d1hb vh vdd vss comparator",
+        "xlower heldp heldn tap3 tap5 p2d d1l d1lb vl vdd vss comparator",
+        "xdac d1h d1hb d1l d1lb vh vl p2 a ab b bb m vdd vss dac_logic",
+        f"cwire_p2d p2d vss {P2D_WIRE}",
         ".save p2 p2d",
         "",
         ".control",
