@@ -1,3 +1,4 @@
+SHELL    := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -6,7 +7,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE1_LEAVES := boot_switch mdac1 ota1 comparator dac_logic
 
-.PHONY: all setup netlist rtl layout test record signoff check clean
+.PHONY: all setup netlist rtl layout test record signoff check crossings record-accuracy layout-png clean
 
 all: setup netlist rtl layout
 
@@ -52,6 +53,8 @@ build/rtl/adc_cosim.vvp: $(RTL) tb/adc_cosim.sv
 	iverilog -g2012 -o $@ $(RTL) tb/adc_cosim.sv
 
 # CHECKS
+CONFIGS := adc stage1 ota1
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -61,13 +64,45 @@ record: all
 signoff: all
 	signoff run signoff/adc.toml
 
-# The whole check of a landing: tests, then sign-off, then what stays open.
+# The whole check of a landing: tests, then the three configurations side by side, then what stays
+# open. Each run's report is printed whole once all three have finished.
 check: test
-	signoff run signoff/adc.toml; status=$$?; \
+	@mkdir -p build/check
+	@status=0; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/check/$$config.log 2>&1 & done; \
+	for config in $(CONFIGS); do wait -n || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff/$$config.toml"; cat build/check/$$config.log; \
+		tail -1 build/check/$$config.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; done; \
 	echo "CPU TIME OF EACH BENCH"; $(PYTHON) -m oroval.cputime build/signoff/adc/spec || status=1; \
+	$(PYTHON) -m oroval.cputime build/signoff/stage1/spec || status=1; \
+	$(PYTHON) -m oroval.cputime build/signoff/ota1/spec || status=1; \
 	echo "MISMATCH SAMPLES"; $(PYTHON) -m oroval.samples build/signoff/adc/spec/subadc_threshold \
 		upper_error_mv lower_error_mv || status=1; \
+	echo "OUTPUT TO SUMMING-NODE COUPLING, EXTRACTED STAGE 1"; \
+	$(PYTHON) -m oroval.coupling build/signoff/stage1/netlists/stage1.spice || status=1; \
 	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
+
+# OUTSIDE CI
+# Each block's shortest bench once at the crossings of the ranges; the corners are in benches/crossings.toml.
+CROSSINGS := ss_cold_typical_rc ff_hot_low_vdd ss_low_rc ff_high_rc
+CROSSING_BENCHES := ota1_loop ota2_loop stage1_settle delay_trim subadc_threshold
+
+crossings: all
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# The record against one at reltol = 1e-4 without bypass, at tt, both from the same trim.
+record-accuracy: all
+	sed -e 's/^name = "adc"/name = "reference"/' -e 's/oroval.record"/oroval.record --reference"/' \
+		signoff/adc.toml > build/reference.toml
+	signoff sim build/reference.toml adc_record --corner tt
+	signoff sim signoff/adc.toml adc_record --corner tt
+	$(PYTHON) -m oroval.residue build/signoff/reference.sim.adc_record/spec/adc_record/tt/residue.txt \
+		build/signoff/adc.sim.adc_record/spec/adc_record/tt/residue.txt
+
+# The committed layout picture, drawn from the built GDS
+layout-png: build/layout/stage1.gds
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/stage1.gds doc/stage1_layout.png --width 1200
 
 clean:
 	rm -rf build spec

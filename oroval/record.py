@@ -13,7 +13,7 @@ RESET_RELEASE = 400e-9
 LEVEL_DBFS = -0.5
 FULL_SCALE = 1.2           # V peak-to-peak, differential
 SOURCE_OHMS = 50           # each side
-HIERARCHY = ("stage1", "stage_backend", "flash2", "adc_core", "adc_logic")
+HIERARCHY = ("stage_backend", "flash2", "adc_core", "adc_logic")
 
 
 def stimulus(vdd, conversions, cycles, spare, trim_code):
@@ -42,7 +42,14 @@ def stimulus(vdd, conversions, cycles, spare, trim_code):
     return lines, stop
 
 
-def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8):
+# Device bypass skips a MOSFET whose terminals have not moved, which most of the comparators' devices
+# are between clock edges. Against a reltol = 1e-4 record without bypass, stage 1's residue at the
+# end of each gain phase moved by at most 0.2 mV (0.02 LSB at the input), and no code changed.
+OPTIONS = ".option klu reltol=3e-4 bypass=1"
+REFERENCE_OPTIONS = ".option klu reltol=1e-4"
+
+
+def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8, options=OPTIONS):
     lines, stop = stimulus(vdd, conversions, cycles, spare, trim_code)
     decisions = "d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f1 f2 f3"
     start = spare * PERIOD
@@ -52,18 +59,21 @@ def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8):
         *lines,
         f"xcore vinp vinn clk trim0 trim1 trim2 trim3 ibias vrefp vrefn vcm {decisions} vdd vss adc_core",
         f"xlogic clk rst_n {decisions} dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid adc_logic",
-        ".save i(vvdd) i(vrefp) i(vrefn) i(vcm)",
-        "* KLU is faster on a circuit of this size, and no .noise runs here. A reltol of 3e-4 moved",
-        "* stage 1's residue by 0.9 mV against 1e-4 in stage1_settle (0.1 LSB at the input) for a quarter less time.",
-        ".option klu reltol=3e-4",
+        ".save i(vvdd) i(vrefp) i(vrefn) i(vcm) v(clk) v(xcore.o1p) v(xcore.o1n)",
+        "* KLU is faster on a circuit of this size, and no .noise runs here.",
+        options,
         "* The analysis is run from .control alone. With a .tran card as well, batch ngspice starts a second",
         "* transient after the first, in which the spent Icarus image can no longer run.",
         ".control",
+        "* ngspice cuts trtol to 1 for the whole circuit once any XSPICE 'A' device is present, which",
+        "* doubles the time points; xtrtol gives the analog part its usual 7 back.",
+        "set xtrtol=7",
         f"tran 1n {stop:g} uic",
         f"meas tran ivdd avg i(vvdd) from={start:g} to={stop:g}",
         f"meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
         f"meas tran irefn avg i(vrefn) from={start:g} to={stop:g}",
         f"meas tran icm avg i(vcm) from={start:g} to={stop:g}",
+        "wrdata residue.txt v(clk) v(xcore.o1p)-v(xcore.o1n)",
         "rusage all",
         ".endc",
     ]
@@ -80,6 +90,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--conversions", type=int, default=100)
     parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles in the record, coprime to conversions")
+    parser.add_argument("--reference", action="store_true", help="reltol = 1e-4 without bypass, to judge the record's own options")
     args = parser.parse_args(argv)
 
     corner = ngspice.corner()
@@ -97,7 +108,9 @@ def main(argv=None):
     code = trim.pick(trim.simulate(trim.CODES, trim.SEARCH_VDD, trim.SEARCH_TEMP, folder, "trim_search"))
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles, trim_code=code), folder, "adc_record", minutes=85)
+    options = REFERENCE_OPTIONS if args.reference else OPTIONS
+    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles, trim_code=code, options=options),
+                      folder, "adc_record", minutes=85)
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
     rows = sinefit.read_codes(folder / "codes.txt")
     report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)

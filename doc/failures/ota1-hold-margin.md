@@ -15,3 +15,10 @@ At -40 C the input pair, close to weak inversion, has about 40 % more gm than at
 ## Fix
 
 The tail went to eight units (160 uA), the top sources to seven PMOS units (140 uA each), the input pair to W = 24 um and the PMOS cascode to W = 28 um. The hold margin at ss_cold is now 49.1 degrees with the crossing at 748 MHz. The cost is open-loop gain at the slow hot point, 64.5 dB against the 66 dB budget (the locked row is 60 dB).
+
+## Second look
+
+The fix above treated the folding node, but the margin at ss_cold came mostly from the bench and
+from the CMFB. At 1.62 V the standard switches of the bench's stage-2 load and of the CMFB were off,
+which left a series RC on the output and lifted the crossing (see ota1-cmfb.md). With LVT switches
+and the real stage 2 as the load, the same OTA core has 68 degrees in the hold at ss_cold.
