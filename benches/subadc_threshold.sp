@@ -1,83 +1,194 @@
-Stage-1 sub-ADC thresholds through the held-output path
-.param vdd=1.8 mc_mm_switch=1
-.param rhold=2k
+Stage-1 sub-ADC thresholds, searched through the whole first stage
+.include build/xschem/clock_gen.spice
+.include build/xschem/delay_cell.spice
+.include build/xschem/bias.spice
+.include build/xschem/ref_ladder.spice
+.include build/xschem/comparator.spice
+.include build/xschem/dac_logic.spice
+.include build/xschem/mdac2.spice
+.include build/xschem/boot_switch.spice
+.include build/xschem/mdac1.spice
+.include build/xschem/ota1.spice
+.include spice/stage1.spice
+.param vdd=1.8
+
+* SEARCH PLAN
+* Seven decisions over 128 mV leave each threshold in a bracket of 1 mV.
+.param period=100n first_rise=40n steps=7
+.param span=128m upper_start=150m lower_start=-150m
+.param hold_cap=1n window=5n
+.param upper_begin={first_rise + 51n}
+.param upper_end={first_rise + (steps - 2)*period + 60n}
+.param lower_begin={first_rise + steps*period + 51n}
+.param lower_end={first_rise + (2*steps - 2)*period + 60n}
+.param handover={first_rise + (steps - 1)*period + 58n}
+.param stop={first_rise + (2*steps - 1)*period + 60n}
 
 * SUPPLIES AND REFERENCES
-VDD vdd 0 {vdd}
-VREFP refp_src 0 1.1
-VREFN refn_src 0 0.5
-RREFP refp_src vrefp 5
-RREFN refn_src vrefn 5
-VCM cm 0 0.8
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vrefp vrefp 0 1.1
+vrefn vrefn 0 0.5
+vcm vcm 0 0.8
+iibias vdd ibias 20u
+vtrim3 trim3 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
 
-* LADDER AND THE TWO STAGE-1 COMPARATORS
-XLADDER vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ref_ladder
-XUPPER holdp holdn tap5 tap3 ck qu qbu validu vdd 0 comparator
-XLOWER holdp holdn tap3 tap5 ck ql qbl validl vdd 0 comparator
+* CLOCK
+vclk clk_src 0 pulse(0 {vdd} {first_rise} 150p 150p 49.85n {period})
+rclk clk_src clk 50
 
-* HELD OUTPUT
-* vd stands for the OTA's held differential output. The control block rewrites its ramp.
-VD vd 0 pwl(0 -0.2 4u 0.2)
-EP heldp cm vd 0 0.5
-EN heldn cm vd 0 -0.5
-RHP heldp holdp {rhold}
-RHN heldn holdn {rhold}
-XCHP holdp 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 MF=1
-XCHN holdn 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 MF=1
+* STAGE 1
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_gen
+xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ibd vdd vss bias
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ref_ladder
+xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e p2 p2b p2e p2eb p2d vdd vss stage1
 
-* P2D
-VCK ck_src 0 pulse(0 {vdd} 10n 150p 150p 39.4n 100n)
-RCK ck_src ck 200
+* STAGE 2 INPUT
+* Stage 2's MDAC is held in its sampling phase, with its amplifier's output at VCM as in reset,
+* and its two comparators run on their own clock. Against a whole stage_backend this moves the
+* nominal thresholds by less than 0.3 mV, for about two thirds of the CPU time. Without the two
+* comparators they move by 1.4 mV.
+xmdac2 o1p o1n s2gp s2gn vcm vcm vrefp vrefn vcm vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss mdac2
+xcmp2hi o1p o1n tap5 tap3 p2eb d2h d2hb v2h vdd vss comparator
+xcmp2lo o1p o1n tap3 tap5 p2eb d2l d2lb v2l vdd vss comparator
 
-* OUTPUT LOADS
-XLQU qu 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-XLQBU qbu 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-XLVU validu 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-XLQL ql 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-XLQBL qbl 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-XLVL validl 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+* INPUT
+binp inp_src 0 v = 0.8 + 0.5*v(input)
+binn inn_src 0 v = 0.8 - 0.5*v(input)
+rinp inp_src vinp 50
+rinn inn_src vinn 50
 
-* Decisions near a threshold scatter by about 10 mV at the default reltol, so it is tightened.
-.option reltol=1e-4
-.save vd ql qu vdd
+* SEARCH STATE
+* Each search keeps its next input on an ideal capacitor. Early in every track phase a current
+* pulse moves it by half the previous move, down after a high decision and up after a low one.
+* The decision is the one that the comparator latched in the gain phase just ended and still holds.
+vgate gate 0 pulse(0 1 {upper_begin + 0.5n} 0.5n 0.5n {window - 0.5n} {period})
+vswap swap 0 pwl(0 0 {handover} 0 {handover + 2n} 1)
+cupper upper 0 {hold_cap}
+clower lower 0 {hold_cap}
+bupper 0 upper i = {hold_cap*span/(4*window)} * v(gate) * (time < {upper_end})
++ * (v(d1h) > {vdd/2} ? -1 : 1) * pow(0.5, floor((time - {upper_begin})/{period}))
+blower 0 lower i = {hold_cap*span/(4*window)} * v(gate) * (time > {lower_begin}) * (time < {lower_end})
++ * (v(d1l) > {vdd/2} ? -1 : 1) * pow(0.5, floor((time - {lower_begin})/{period}))
+binput input 0 v = v(upper) + (v(lower) - v(upper))*v(swap)
+
+* PRESETS
+* The operating point is taken in the track phase, 40 ns before the first sample. The CMFB
+* capacitors and the bootstrap capacitors of stage 1 have no DC path there, so they are preset.
+* The CMFB capacitor is set through both of its plates, because ota1's common-mode gain makes its
+* output a poor function of either plate alone. The values are those of the settled stage at tt,
+* and the control block corrects them for the sample and corner before the search.
+.param cmfb_start=0.7177 out_start=0.8015
+.ic v(upper)={upper_start} v(lower)={lower_start}
+.ic v(xs1.xota.vcmfb)={cmfb_start} v(o1p)={out_start} v(o1n)={out_start}
+.ic v(xs1.xbootp.top)={0.8 + upper_start/2 + 0.9*vdd} v(xs1.xbootp.gate)={0.8 + upper_start/2 + 0.9*vdd}
+.ic v(xs1.xbootn.top)={0.8 - upper_start/2 + 0.9*vdd} v(xs1.xbootn.gate)={0.8 - upper_start/2 + 0.9*vdd}
+
+* KLU halves the CPU time of this circuit against the default solver. Device bypass, which keeps a
+* device's last evaluation while its terminal voltages move less than the tolerances, saves
+* another quarter and moves no threshold of the 30 samples by more than 0.01 mV.
+.option klu bypass=1
+.csparam period={period} first_rise={first_rise} steps={steps} stop={stop}
+.csparam decide={vdd/2} vref=0.6 upper_ideal=150m lower_ideal=-150m resolution={span/pow(2, steps)}
+.csparam cmfb_start={cmfb_start} out_start={out_start}
+.save v(vinp) v(vinn) v(o1p) v(o1n) v(d1h) v(d1l) v(ib1)
 
 .control
-* RAMP STEPS
-* They are set before the first tran, in the constant plot, because vectors made later vanish with their plot.
-let coarse_slope = 0.05e6
-let fine_slope = 5e3
-let fine_half = 0.25e-3
+* CMFB START
+* Mismatch and the corner move the balance of ota1's CMFB by tens of millivolts. A short run in
+* the track phase shows the miss at the output, about 2.33 times larger, because the gates on the
+* CMFB node carry 1.24 to 1.42 times the capacitance of its capacitors. Two rounds leave a miss
+* under 0.2 mV. The voltage across the capacitors settles to the bias of ota1 less VCM, less 1.8 mV.
+repeat 2
+  tran 1n 30n
+  let out_cm = (v(o1p) + v(o1n))/2
+  meas tran start_cm find out_cm at=30n
+  meas tran start_bias find v(ib1) at=30n
+  let cmfb_next = cmfb_start + (start_cm - out_start)/2.33
+  let out_next = cmfb_next - (start_bias - 0.8 - 1.8m)
+  alterparam cmfb_start = $&cmfb_next
+  alterparam out_start = $&out_next
+  reset
+end
 
-* COARSE RAMPS, 5 MV A DECISION
-let lo0 = -0.2 - coarse_slope * 10n
-let lo1 = lo0 + coarse_slope * 1.96u
-let up0 = 0.1 - coarse_slope * 2.01u + coarse_slope * 1.97u
-let up1 = up0 + coarse_slope * 1.98u
-alter @vd[pwl] = [ 0 $&lo0 1.96u $&lo1 1.97u $&up0 3.95u $&up1 ]
-tran 1n 3.95u
-let vmid = v(vdd)[0] / 2
-meas tran coarse_lower_time when v(ql)=$&vmid rise=1 from=15n
-meas tran coarse_upper_time when v(qu)=$&vmid rise=1 from=15n
-meas tran coarse_lower find v(vd) at=coarse_lower_time
-meas tran coarse_upper find v(vd) at=coarse_upper_time
+* SEARCH
+* Steps longer than 1 ns are allowed where nothing switches.
+tran 1n $&stop 0 10n
+let vin = v(vinp) - v(vinn)
+let residue = v(o1p) - v(o1n)
 
-* FINE RAMPS, 0.5 MV A DECISION, FROM 6 MV BELOW EACH COARSE CROSSING
-let lo0 = coarse_lower - 6e-3 - fine_slope * 10n
-let lo1 = lo0 + fine_slope * 1.46u
-let up0 = coarse_upper - 6e-3 - fine_slope * 1.51u + fine_slope * 1.47u
-let up1 = up0 + fine_slope * 1.48u
-alter @vd[pwl] = [ 0 $&lo0 1.46u $&lo1 1.47u $&up0 2.95u $&up1 ]
-tran 1n 2.95u
-let vmid = v(vdd)[0] / 2
-meas tran fine_lower_time when v(ql)=$&vmid rise=1 from=15n
-meas tran fine_upper_time when v(qu)=$&vmid rise=1 from=1.5u
-meas tran fine_lower find v(vd) at=fine_lower_time
-meas tran fine_upper find v(vd) at=fine_upper_time
+* STEPS
+* Every step must show a DAC step in its own residue, which needs both comparators valid in that
+* gain phase. Without it the residue stays at the held input, at least 86 mV from that of any code.
+* Comparisons are written gt and lt, since > would redirect the output of let.
+let count = 2*steps
+let inputs = vector(count)
+let decisions = vector(count)
+let void_upper = 0
+let void_lower = 0
+let k = 0
+while k lt count
+  let t_sample = first_rise + k*period
+  let t_input = t_sample - 5n
+  let t_end = t_sample + 50n
+  let t_read = t_sample + 54.5n
+  let step_input = 1e9
+  let step_residue = 1e9
+  let step_high = 1e9
+  let step_low = 1e9
+  meas tran step_input find vin at=$&t_input
+  meas tran step_residue find residue at=$&t_end
+  meas tran step_high find v(d1h) at=$&t_read
+  meas tran step_low find v(d1l) at=$&t_read
+  let high = step_high gt decide
+  let low = step_low gt decide
+  let expected = 2*step_input - vref*(high + low - 1)
+  let bad = abs(step_residue - expected) gt 50m
+  let bad = bad + (abs(step_high - decide) lt 0.8*decide) + (abs(step_low - decide) lt 0.8*decide)
+  if k lt steps
+    let decisions[k] = high
+    let void_upper = void_upper + bad + (low eq 0)
+  else
+    let decisions[k] = low
+    let void_lower = void_lower + bad + (high eq 1)
+  end
+  let inputs[k] = step_input
+  let k = k + 1
+end
 
-* ERRORS, FROM THE MIDPOINT OF THE LAST LOW AND FIRST HIGH DECISION
-let lower_error_mv = 1000 * (fine_lower - fine_half) + 150
-let upper_error_mv = 1000 * (fine_upper - fine_half) - 150
-print lower_error_mv upper_error_mv
+* BRACKETS
+let above = unitvec(2)*1e9
+let below = -unitvec(2)*1e9
+let k = 0
+while k lt count
+  let side = floor(k/steps)
+  if decisions[k] eq 1
+    let above[side] = min(above[side], inputs[k])
+  else
+    let below[side] = max(below[side], inputs[k])
+  end
+  let k = k + 1
+end
+let width = above - below
+let upper_width_mv = 1000*width[0]
+let lower_width_mv = 1000*width[1]
+print void_upper void_lower upper_width_mv lower_width_mv
+
+* ERRORS
+* A search with a void step or without a closed bracket reports an error of 10 V.
+let upper_error_mv = 1000*((above[0] + below[0])/2 - upper_ideal)
+let lower_error_mv = 1000*((above[1] + below[1])/2 - lower_ideal)
+if void_upper gt 0 or width[0] le 0 or width[0] gt 1.5*resolution
+  let upper_error_mv = 1e4
+end
+if void_lower gt 0 or width[1] le 0 or width[1] gt 1.5*resolution
+  let lower_error_mv = 1e4
+end
+print upper_error_mv lower_error_mv
 rusage all
 .endc
 .end

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
-by hand at the worst corner. A second review of the plan added two more cases (rows 11 and 12).
+by hand at the worst corner. A second review of the plan added two more cases (rows 11 and 12). The
+first cut of the whole converter was then reviewed from its netlists, benches and waveforms (rows 13
+to 17), and the plan as changed for that cut was reviewed once more (rows 18 to 22).
 Each row below gives the failing case, how serious it was, what we changed, and the test or run
 that now covers it. Where a part is not built yet, the rule is written into its description and
 the row stands in ``signoff/pending``.
@@ -94,3 +96,76 @@ the row stands in ``signoff/pending``.
      - Stage 1 is to be drawn as one assembled layout, comparators included, and DRC, LVS and
        extraction run on the whole.
      - Not built yet: ``stage1_layout`` in the pending list.
+   * - 13
+     - The sub-ADC threshold bench drove the comparators from an ideal source at exactly 0.8 V, so it
+       never saw the hold path. In stage1_settle the held output was 144 mV for a 160 mV input,
+       since the C1 switch left signal-dependent charge on the floating C1 plate.
+     - major
+     - C1 gets its own bootstrapped switch (W = 2 um) on the boot switch's gate, in place of the
+       transmission gate from the sampled node. The threshold bench holds the whole stage 1.
+     - ``subadc_threshold`` through the real path, 30 seeded samples with mismatch on every device;
+       ``held_error_pct`` of ``stage1_settle`` at every corner.
+   * - 14
+     - The hold-phase margin of ota1 was 49 degrees at ss_cold, with nothing left for layout.
+     - major
+     - The cause was in the bench and the CMFB: standard switches in the modelled stage-2 load and in
+       the CMFB were off at 1.62 V. ``ota1_loop`` now holds the real stage 1 and stage 2's MDAC, and
+       every CMFB switch is LVT.
+     - ``ota1_loop`` at every corner and crossing, on the extracted ota1 in ``signoff/ota1.toml``
+       and ``signoff/adc.toml``.
+   * - 15
+     - The output common mode of ota1 sat 30 to 50 mV above VCM in the transient, while the loop
+       bench forced it to VCM.
+     - major
+     - Top sources of 13 fingers balance the sinks, the refresh capacitors leave the control node on
+       the early phase before the clock edges, and the sense capacitors are larger. The loop bench's
+       servo holds the sense capacitors where the switched-capacitor loop settles.
+     - ``stage1_settle`` prints ``cm_gain_mv``, ``cm_track_mv`` and ``cm_hold_mv`` at every corner;
+       ``ota1_loop`` prints the common mode it is biased at.
+   * - 16
+     - The record took 43 to 49 CPU minutes a corner in CI, and the co-simulated logic doubled its
+       time points.
+     - major
+     - ngspice cuts trtol to 1 once any XSPICE device is present; the record sets ``xtrtol`` back
+       to 7 and uses device bypass. Same 100 fitted conversions, logic in the run.
+     - The CPU table of every CI run; ``make record-accuracy`` compares stage 1's residue with a
+       reltol = 1e-4 record without bypass.
+   * - 17
+     - ``delay_trim`` loaded P2D with a 50 fF capacitor in place of the comparators' clock inputs.
+     - minor
+     - Both stage-1 comparators, deciding on a held output, and the DAC logic they drive.
+     - ``delay_trim`` at every corner and supply point.
+   * - 18
+     - The project's CPU total did not close: the model's block simulations, the real-path threshold
+       search and the faults add to the record.
+     - major
+     - The record within 25 CPU minutes a corner, every fault aimed at a one-point row, and the three
+       configurations run side by side.
+     - The CPU table of every CI run, with the sum and the wall time.
+   * - 19
+     - A real-path threshold search cannot fit 30 s a sample.
+     - major
+     - A budget of 1 CPU minute a sample, with a search steered around the stage that converges in a
+       bounded count of periods, the CMFB capacitors preset and stage 2's sampling network as load.
+     - ``subadc_threshold``'s CPU per sample in the CI table.
+   * - 20
+     - In a configuration of kind analog, a row fails when its bench holds a listed cell that has no
+       layout, and an unlisted leaf is unknown to ngspice.
+     - major
+     - ``signoff/stage1.toml`` and ``signoff/ota1.toml`` list only their drawn cell, and each deck
+       includes the netlists of the undrawn leaves it uses.
+     - All three configurations in every CI run.
+   * - 21
+     - A circuit fault planted in a drawn cell moves no figure, since every bench simulates the
+       extraction of the unchanged layout.
+     - major
+     - The circuit fault is planted in the bias block, which stays schematic, and the layout fault
+       in the layout script.
+     - The faults check of ``signoff/adc.toml`` (``ota1_dc_gain_slow_hot``) and of
+       ``signoff/stage1.toml`` (LVS).
+   * - 22
+     - The model's SNDR had three definitions, about 2 dB apart at 46 dB.
+     - major
+     - ``sndr_db`` is the median of 200 seeded draws, as the locked row says, with the 1st percentile
+       and the lowest printed beside it under their own names.
+     - ``adc_model`` at every corner (not built yet: ``adc_model`` in the pending list).

@@ -42,14 +42,16 @@ def stimulus(vdd, conversions, cycles, spare, trim_code):
     return lines, stop
 
 
-# Device bypass skips a MOSFET whose terminals have not moved, which most of the comparators' devices
-# are between clock edges. Against a reltol = 1e-4 record without bypass, stage 1's residue at the
-# end of each gain phase moved by at most 0.2 mV (0.02 LSB at the input), and no code changed.
+# Device bypass skips a MOSFET whose terminals have not moved, as most of the comparators' devices
+# have not between clock edges, and trtol = 10 takes a little more truncation error than ngspice's
+# usual 7. make record-accuracy judges both against reltol = 1e-4 and trtol = 7 without bypass.
 OPTIONS = ".option klu reltol=3e-4 bypass=1"
+XTRTOL = 10
 REFERENCE_OPTIONS = ".option klu reltol=1e-4"
+REFERENCE_XTRTOL = 7
 
 
-def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8, options=OPTIONS):
+def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8, options=OPTIONS, xtrtol=XTRTOL):
     lines, stop = stimulus(vdd, conversions, cycles, spare, trim_code)
     decisions = "d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f1 f2 f3"
     start = spare * PERIOD
@@ -66,8 +68,8 @@ def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8, options=OPT
         "* transient after the first, in which the spent Icarus image can no longer run.",
         ".control",
         "* ngspice cuts trtol to 1 for the whole circuit once any XSPICE 'A' device is present, which",
-        "* doubles the time points; xtrtol gives the analog part its usual 7 back.",
-        "set xtrtol=7",
+        "* doubles the time points, and xtrtol sets it for the analog part instead.",
+        f"set xtrtol={xtrtol}",
         f"tran 1n {stop:g} uic",
         f"meas tran ivdd avg i(vvdd) from={start:g} to={stop:g}",
         f"meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
@@ -108,9 +110,9 @@ def main(argv=None):
     code = trim.pick(trim.simulate(trim.CODES, trim.SEARCH_VDD, trim.SEARCH_TEMP, folder, "trim_search"))
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    options = REFERENCE_OPTIONS if args.reference else OPTIONS
-    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles, trim_code=code, options=options),
-                      folder, "adc_record", minutes=85)
+    options, xtrtol = (REFERENCE_OPTIONS, REFERENCE_XTRTOL) if args.reference else (OPTIONS, XTRTOL)
+    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles, trim_code=code, options=options,
+                           xtrtol=xtrtol), folder, "adc_record", minutes=85)
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
     rows = sinefit.read_codes(folder / "codes.txt")
     report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)

@@ -17,3 +17,9 @@ Each tap is now decoupled by about 300 fF (cap_mim_m3_1, 12.2 um square), close 
 ## Still open
 
 Back-end comparators that latch together (stages 2, 4 and 6 on the falling edge of P2E) kick TAP3 and TAP5 three times as hard as the two stage-1 comparators do. Their threshold error has to be checked in the back-end stage bench.
+
+## Later figures
+
+The figures above come from the first subadc_threshold deck, which drove the comparators from an
+ideal source. The deck now searches both thresholds through the whole stage 1 (held-output-charge.md),
+where the held output's gain and common mode add a few millivolts of their own.
