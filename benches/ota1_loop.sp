@@ -18,7 +18,7 @@
 * settles. The servo is filtered to DC so that it adds nothing to the return.
 *
 * Loop gain is minus return over injection, and phase margin is 180 degrees plus its phase at
-* the unity crossing.
+* the unity crossing, with the unwrapped phase taken to start within 180 degrees of zero.
 .include build/xschem/bias.spice
 .include build/xschem/ota1.spice
 .include build/xschem/mdac1.spice
@@ -75,16 +75,13 @@ ringp vcm vigp 50
 ringn vcm vign 50
 xbpg vigp tpgp t1gp lo hi vdd vss boot_switch
 xbng vign tpgn t1gn lo hi vdd vss boot_switch
-ltgp t1gp vcm 1meg
-ltgn t1gn vcm 1meg
 xmg tpgp tpgn t1gp t1gn xgn xgp oagp oagn vrefp vrefn vcm lo hi lo hi hi lo hi lo vdd vss mdac1
 x2g oagp oagn s2gp s2gn vcm vcm vrefp vrefn vcm lo hi lo hi lo hi lo hi lo hi vdd vss mdac2
-lsgp s2gp vcm 1meg
-lsgn s2gn vcm 1meg
 xcug oagp oagn tap5 tap3 lo qug qbug vug vdd vss comparator
 xclg oagp oagn tap3 tap5 lo qlg qblg vlg vdd vss comparator
 * HOLD
-* C1 floats on the open DAC switches, C2 around the OTA, stage 2 sampling.
+* C1 floats on the open DAC switches, C2 around the OTA, stage 2 sampling. The floating C1 plates
+* get their DC level through 1 MH.
 xah iahp iahn oahp oahn vcm ibh lo hi hi lo hi lo vdd vss ota1
 xbh xhp xhn obhp obhn vcm ibhb lo hi hi lo hi lo vdd vss ota1
 ebhp obhp 0 oahp 0 1
@@ -111,8 +108,6 @@ lthp t1hp vcm 1meg
 lthn t1hn vcm 1meg
 xmh tphp tphn t1hp t1hn xhn xhp oahp oahn vrefp vrefn vcm lo hi lo hi lo lo hi lo vdd vss mdac1
 x2h oahp oahn s2hp s2hn vcm vcm vrefp vrefn vcm lo hi lo hi lo hi lo hi lo hi vdd vss mdac2
-lshp s2hp vcm 1meg
-lshn s2hn vcm 1meg
 xcuh oahp oahn tap5 tap3 lo quh qbuh vuh vdd vss comparator
 xclh oahp oahn tap3 tap5 lo qlh qblh vlh vdd vss comparator
 * TRACK
@@ -140,8 +135,6 @@ rintp vcm vitp 50
 rintn vcm vitn 50
 xbpt vitp tptp t1tp hi lo vdd vss boot_switch
 xbnt vitn tptn t1tn hi lo vdd vss boot_switch
-lttp t1tp vcm 1meg
-lttn t1tn vcm 1meg
 xmt tptp tptn t1tp t1tn xtn xtp oatp oatn vrefp vrefn vcm lo hi lo hi lo hi lo hi vdd vss mdac1
 x2t oatp oatn s2tp s2tn vcm vcm vrefp vrefn vcm lo hi lo hi hi lo hi lo hi lo vdd vss mdac2
 lstp s2tp vcm 1meg
@@ -162,9 +155,11 @@ let a_g = (v(oagp) - v(oagn)) / inj_g
 let t_h = -(v(xhp) - v(xhn)) / (v(iahp) - v(iahn))
 let tdb_g = db(t_g)
 let tph_g = 180/pi*cph(t_g)
+let tph_g = tph_g - 360*floor(tph_g[0]/360 + 0.5)
 let adb_g = db(a_g)
 let tdb_h = db(t_h)
 let tph_h = 180/pi*cph(t_h)
+let tph_h = tph_h - 360*floor(tph_h[0]/360 + 0.5)
 meas ac dc_gain_db find adb_g at=1e4
 meas ac loop_gain_db find tdb_g at=1e4
 meas ac gbw_hz when adb_g=0 cross=1
@@ -193,8 +188,11 @@ let tcdb_g = db(tc_g)
 let tcdb_h = db(tc_h)
 let tcdb_t = db(tc_t)
 let tcph_g = 180/pi*cph(tc_g)
+let tcph_g = tcph_g - 360*floor(tcph_g[0]/360 + 0.5)
 let tcph_h = 180/pi*cph(tc_h)
+let tcph_h = tcph_h - 360*floor(tcph_h[0]/360 + 0.5)
 let tcph_t = 180/pi*cph(tc_t)
+let tcph_t = tcph_t - 360*floor(tcph_t[0]/360 + 0.5)
 meas ac cm_gain_phase_at_crossing find tcph_g when tcdb_g=0 cross=1
 meas ac cm_hold_phase_at_crossing find tcph_h when tcdb_h=0 cross=1
 meas ac cm_track_phase_at_crossing find tcph_t when tcdb_t=0 cross=1
