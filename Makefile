@@ -7,7 +7,8 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE1_LEAVES := boot_switch mdac1 ota1 comparator dac_logic
 
-.PHONY: all setup netlist rtl layout test record signoff check crossings record-accuracy layout-png clean
+.PHONY: all setup netlist rtl layout test record signoff check crossings record-accuracy layout-png \
+	model-curves record-short-delay power-blocks clean
 
 all: setup netlist rtl layout
 
@@ -99,6 +100,22 @@ record-accuracy: all
 	signoff sim signoff/adc.toml adc_record --corner tt
 	$(PYTHON) -m oroval.residue build/signoff/reference.sim.adc_record/spec/adc_record/tt/residue.txt \
 		build/signoff/adc.sim.adc_record/spec/adc_record/tt/residue.txt
+
+# The datasheet's model curves at tt, from the parameters of one adc_model run
+model-curves: all
+	signoff sim signoff/adc.toml adc_model --corner tt
+	$(PYTHON) -m oroval.curves build/signoff/adc.sim.adc_model/spec/adc_model/tt/parameters.txt
+
+# The transistor record at the shortest delayed phase that the trim reaches, beside the model there
+record-short-delay: all
+	sed -e 's/^name = "adc"/name = "short_delay"/' -e 's/oroval.record"/oroval.record --trim-code 15"/' \
+		signoff/adc.toml > build/short_delay.toml
+	signoff sim build/short_delay.toml adc_record --corner tt
+
+# Supply power of each block at tt, from 20 conversions with current probes in a copy of adc_core
+power-blocks: all
+	printf 'include = "signoff/adc.toml"\n\n[[bench]]\nname = "block_power"\ncommand = "python3 -m oroval.power"\ncell = ["stage1", "ota2", "bias", "mdac2", "dac_logic", "comparator", "ref_ladder", "delay_cell", "clock_gen"]\nminutes = 60\n' > build/power.toml
+	signoff sim build/power.toml block_power --corner tt
 
 # The committed layout picture, drawn from the built GDS
 layout-png: build/layout/stage1.gds

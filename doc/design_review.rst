@@ -159,13 +159,14 @@ the row stands in ``signoff/pending``.
      - A circuit fault planted in a drawn cell moves no figure, since every bench simulates the
        extraction of the unchanged layout.
      - major
-     - The circuit fault is planted in the bias block, which stays schematic, and the layout fault
-       in the layout script.
-     - The faults check of ``signoff/adc.toml`` (``ota1_dc_gain_slow_hot``) and of
+     - The circuit faults are planted in the bias block and in mdac2, which stay schematic, and the
+       layout fault in the layout script.
+     - The faults check of ``signoff/adc.toml`` (``ota1_dc_gain_slow_hot`` for the bias block,
+       ``model_sndr_slow_hot`` for mdac2, ``logic_failures`` for the RTL) and of
        ``signoff/stage1.toml`` (LVS).
    * - 22
      - The model's SNDR had three definitions, about 2 dB apart at 46 dB.
      - major
      - ``sndr_db`` is the median of 200 seeded draws, as the locked row says, with the 1st percentile
        and the lowest printed beside it under their own names.
-     - ``adc_model`` at every corner (not built yet: ``adc_model`` in the pending list).
+     - ``adc_model`` at every corner and at the slow-hot point, which prints all three.

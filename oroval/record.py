@@ -1,19 +1,21 @@
 """The transistor record: the whole converter from a supply ramp, converting a coherent sine."""
 
 import argparse
+import math
 import resource
 import sys
 
-from . import ngspice, sinefit, trim
+from . import adc_model, model, ngspice, sinefit, trim
 
 PERIOD = 100e-9            # 10 MS/s
 CYCLES = 49                # input cycles in the fitted record
 RAMP = 200e-9              # supply ramp from 0 V
-RESET_RELEASE = 400e-9
+RESET_RELEASE = 425e-9      # a quarter period after a falling CLK edge, clear of both edges
 LEVEL_DBFS = -0.5
 FULL_SCALE = 1.2           # V peak-to-peak, differential
 SOURCE_OHMS = 50           # each side
 HIERARCHY = ("stage_backend", "flash2", "adc_core", "adc_logic")
+SAMPLING_LEAD = 1e-9       # stage 1 samples as P1E falls, about 1 ns ahead of the rising CLK edge
 
 
 def stimulus(vdd, conversions, cycles, spare, trim_code):
@@ -88,11 +90,19 @@ def power_mw(currents, vdd):
     return -sum(currents[name] * volts[name] for name in volts) * 1e3
 
 
+def model_sndr_db(parameters, conversions, cycles):
+    """The model on the record's input, with its thermal noise off and no mismatch draw."""
+    x, slope, _ = model.sine(conversions, cycles, LEVEL_DBFS,
+                             phase=2 * math.pi * cycles / conversions * (0.5 - SAMPLING_LEAD / PERIOD))
+    return sinefit.sndr_db(model.convert(x, slope, model.thermal_noise(parameters)).code, cycles)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--conversions", type=int, default=100)
     parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles in the record, coprime to conversions")
     parser.add_argument("--reference", action="store_true", help="reltol = 1e-4 without bypass, to judge the record's own options")
+    parser.add_argument("--trim-code", type=int, choices=trim.CODES, help="this code in place of the trim search")
     args = parser.parse_args(argv)
 
     corner = ngspice.corner()
@@ -107,7 +117,10 @@ def main(argv=None):
     (folder / "codes.txt").unlink(missing_ok=True)
 
     # The part is trimmed once, as in production, and keeps that code at the corner's supply and temperature.
-    code = trim.pick(trim.simulate(trim.CODES, trim.SEARCH_VDD, trim.SEARCH_TEMP, folder, "trim_search"))
+    if args.trim_code is None:
+        code = trim.pick(trim.simulate(trim.CODES, trim.SEARCH_VDD, trim.SEARCH_TEMP, folder, "trim_search"))
+    else:
+        code = args.trim_code
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     options, xtrtol = (REFERENCE_OPTIONS, REFERENCE_XTRTOL) if args.reference else (OPTIONS, XTRTOL)
@@ -117,12 +130,23 @@ def main(argv=None):
     rows = sinefit.read_codes(folder / "codes.txt")
     report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)
     currents = ngspice.measures(log, ["ivdd", "irefp", "irefn", "icm"])
+
+    # The model's own block simulations, at the record's corner and trim code
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    parameters, table = adc_model.block_parameters(folder, corner, trim_code=code)
+    model_cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
+    model.write_parameters(parameters, folder / "parameters.txt",
+                           {name: parameter.source for name, parameter in table.items()})
+    model_sndr = model_sndr_db(parameters, args.conversions, args.cycles)
     print(f"max_error_lsb = {report['max_error_lsb']:.4g}")
     print(f"sndr_db = {report['sndr_db']:.4g}")
     print(f"startup_conversions = {report['startup_conversions']}")
     print(f"power_mw = {power_mw(currents, corner['vdd']):.4g}")
     print(f"trim_code = {code}")
+    print(f"model_sndr_db = {model_sndr:.4g}")
+    print(f"model_gap_db = {abs(model_sndr - report['sndr_db']):.3g}")
     print(f"cpu_minutes = {cpu_minutes:.3g}")
+    print(f"model_cpu_minutes = {model_cpu_minutes:.3g}")
     return 0
 
 

@@ -45,3 +45,16 @@ def test_input_is_coherent_and_at_the_stated_level():
     # -0.5 dBFS of 1.2 V peak-to-peak differential is 0.566 V peak, half of it on each side
     assert 2 * amplitude == pytest.approx(0.6 * 10 ** (-0.5 / 20), rel=1e-4)
     assert stop == pytest.approx(12.5e-6)
+
+
+def test_model_on_the_record_input_is_an_8_bit_converter():
+    from dataclasses import replace
+
+    from oroval import model
+
+    ideal = record.model_sndr_db(model.Parameters(), 100, 49)
+    assert 48.5 < ideal < 51.5
+    noisy = replace(model.Parameters(), s1_ktc_v2=1e-3)
+    assert record.model_sndr_db(noisy, 100, 49) == pytest.approx(ideal, abs=1e-9)
+    worse = replace(model.Parameters(), s1_gain=2.1, s1_dac_step=0.63)
+    assert record.model_sndr_db(worse, 100, 49) < ideal - 1
