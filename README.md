@@ -22,129 +22,26 @@ the decisions and adds the overlapping codes.
  15 decisions ──> STAGE_ALIGN + ERROR_CORRECT + ADC_DIGITAL (SystemVerilog) ──> DOUT[7:0], DVALID
 ```
 
-## Results
+The datasheet, doc/datasheet.md, gives the ports, timing, trim procedure, every row of the
+specification with its figure at each corner, the model curves, power by block, the layout and the
+open points.
 
-The figures below come from `make check` in a clean clone of commit 5676e02 (its CI run, 8 cores),
-except the ota1_loop rows, which are `signoff sim signoff/adc.toml ota1_loop` runs of the next
-commit, whose bench keeps a DC path only on floating nodes (doc/failures/ota1-loop-bench.md). Stage 1
-and ota1 are the extracted layouts (capacitance only) in every bench that holds them, and every other
-block is its schematic with junction areas and estimated wire loads. None is from the model, which is
-not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
-(1.98 V, 105 C, low R and C). A figure "at 105 C" is the slow corner at its hot end, the slowest point.
+## CPU time
 
-| Row of the specification | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Code error from a best-fit sine, 100 conversions of 4.9 MHz at -0.5 dBFS | adc_record | at most 3 LSB | 0.80 LSB | 0.57 LSB | 0.61 LSB |
-| SNDR of the same record (no thermal noise) | adc_record | printed only | 48.6 dB | 49.1 dB | 49.3 dB |
-| Start-up from the supply ramp | adc_record | at most 20 conversions | 7 | 7 | 7 |
-| Power from VDD and the references at 10 MS/s | adc_record | at most 9 mW (stretch 4 mW) | 2.55 mW | 2.14 mW | 3.05 mW |
-| Residue settling, largest step (extracted stage 1) | stage1_settle | at most 1.2 mV | 0.012 mV | 0.30 mV (0.003 mV at 105 C) | 0.015 mV |
-| Delayed phase after trim, 1.62 to 1.98 V and -40 to 105 C | delay_trim | 12 to 25 % | 17.6 to 20.8 % (code 8) | 16.8 to 21.0 % (code 11) | 17.4 to 20.1 % (code 6) |
-| Stage-1 sub-ADC threshold error, 3 sigma of 30 samples | subadc_threshold | within 60 mV | upper -31.5 to +32.7 mV, lower -32.8 to +33.6 mV | | |
-| ota1 open-loop gain in the gain-phase network (extracted ota1) | ota1_loop | at least 60 dB | 69.2 dB | 68.3 dB (65.7 dB at 105 C) | 68.7 dB |
-| ota1 phase margin, gain phase (extracted ota1) | ota1_loop | at least 60 deg | 93.7 | 97.4 (106.0 at 105 C) | 89.3 |
-| ota1 phase margin, hold | ota1_loop | at least 45 deg | 84.5 | 69.2 | 82.7 |
-| ota1 CM margin, worst of track, hold and gain | ota1_loop | at least 45 deg | 64.3 | 62.4 | 65.8 |
-| ota2 phase margin with stage 6's load | ota2_loop | at least 60 deg | 80.9 | 79.6 | 79.8 |
-| ota2 CM margin, worst network | ota2_loop | at least 45 deg | 66.7 | 65.3 | 68.4 |
-| Model SNDR at 4.9 MHz | adc_model | at least 46 dB | not built | not built | not built |
+The CI run of commit ad865de took these CPU times, one ngspice thread each:
 
-The record trims the part first, as in production, by the search of the delay_trim bench at 1.8 V
-and 27 C (codes 8, 11 and 6). The untrimmed code 8 spreads from 15.0 to 25.0 % over the corners,
-supply and temperature. The sub-ADC thresholds are searched through the whole stage 1 (boot
-switches, the MDAC hold with C1 floating, ota1 with its CMFB and the comparators latching at P2D)
-with mismatch on every device. Over the 30 samples they have a mean of +0.6 mV (upper) and +0.4 mV
-(lower) and a sigma of 10.7 and 11.1 mV. Without mismatch they sit at -0.5 and +2.0 mV at tt,
-+2.5 and -2.5 mV at ss_cold and -5.5 and +6.5 mV at ff_hot.
-
-The record's SNDR comes from transient devices, which are silent in ngspice, so it holds quantisation,
-distortion and settling but no thermal noise.
-
-### Stage 1 on the bench
-
-stage1_settle also prints what the sub-ADC sees. The held output is read as P2D starts to rise,
-against the sampled input of 160 mV, and the output common mode is given against VCM:
-
-| Figure | tt | ss_cold | ff_hot | ss_cold at 105 C |
+| Bench | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|
-| Held output error | +0.57 % | -0.05 % | +0.70 % | -0.42 % |
-| Common mode, end of the gain phase | +2.3 mV | +0.4 mV | +6.9 mV | -0.2 mV |
-| Common mode, track | +1.6 mV | -0.4 mV | +6.0 mV | -1.7 mV |
-| Common mode, at P2D | +3.5 mV | +3.6 mV | +8.3 mV | +1.1 mV |
+| adc_record with its trim search and the model's block simulations | 18.8 min | 20.0 min | 18.4 min | |
+| adc_model (block simulations and 200 parts) | 159 s | 177 s | 155 s | 148 s |
+| stage1_settle, extracted, in adc.toml | 192 s | 187 s | 178 s | 86 s |
+| delay_trim, each supply and temperature point | 105 to 161 s | 101 to 114 s | 103 to 106 s | |
+| subadc_threshold, 30 samples | 989 s | | | |
+| ota1_loop and ota2_loop | 6 and 3 s | 8 and 5 s | 6 and 3 s | 5 s |
+| logic_flow | about 2 min | | | |
 
-The first cut had a held output 10 % low and a common mode 30 to 50 mV high
-(doc/failures/held-output-charge.md and ota1-cmfb.md).
-
-### Crossings
-
-`make crossings` runs each block's shortest bench once at the crossings of the ranges, outside CI,
-with the corners of benches/crossings.toml. These runs were made on commit 5ffdbaf (subadc_threshold
-on 5676e02, ota1_loop on the commit after it), extracted stage 1 and ota1, mismatch off:
-
-| Crossing | ota1 gain, margin, hold, CM | ota2 margin, CM | Settling, held error, CM range | Delayed phase | Thresholds |
-|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, typical R and C | 68.3 dB, 97.2, 69.4, 63.4 deg | 78.4, 66.0 deg | 0.14 mV, 0.00 %, -0.7 to +3.9 mV | 17.2 to 21.2 % (code 9) | +1.5, -2.5 mV |
-| ff, 1.62 V, 105 C | 65.9 dB, 99.1, 85.6, 65.2 deg | 81.9, 67.9 deg | 0.014 mV, +0.09 %, -5.0 to -3.5 mV | 17.6 to 20.4 % (code 7) | +5.5, -4.5 mV |
-| ss with low R and C, 1.62 V, -40 C | 68.3 dB, 96.6, 69.7, 64.5 deg | 76.9, 67.0 deg | 0.050 mV, +0.09 %, -0.8 to +4.3 mV | 16.6 to 20.4 % (code 8) | -0.5, -1.5 mV |
-| ff with high R and C, 1.98 V, 105 C | 68.6 dB, 92.0, 85.8, 63.6 deg | 82.1, 66.7 deg | 0.014 mV, +0.61 %, +5.2 to +6.8 mV | 17.0 to 19.8 % (code 9) | -3.5, +4.5 mV |
-
-Every block works at every crossing and meets every row there, so no crossing became a row of its
-own. On the schematic, ota1's hold margin is at least 68.6 degrees and its CM margin at least 56.8
-degrees at every corner and crossing (`signoff sim --schematic` with the bench of the commit after
-5676e02).
-
-### Stage 1 layout
-
-![Stage 1 layout](doc/stage1_layout.png)
-
-Stage 1 is drawn in Magic Tcl by layout/stage1.tcl as one cell of 255 x 117 um (29,908 um2), with
-ota1 (64 x 54 um) as its own cell. From left to right it holds the two boot switches, the MDAC with
-C1 and C2 of both sides in one common-centroid array of 6.9 um MIM units inside a ring of 16 dummies,
-ota1, the two comparators and the DAC logic. The summing nodes run alone on metal2 between the MDAC
-and ota1, and the outputs run beside VSS shields. The picture is drawn from the built GDS by
-doc/plot_layout.py (`make layout-png`).
-
-From the extracted stage 1, `make check` prints the coupling of each output to each summing node:
-0.003 fF from OUTP to VGP and 0.005 fF from OUTP to VGN, none from OUTN. With the wiring of the bottom
-plates, C1/C2 comes out +0.004 % (P side) and +0.018 % (N side) from one, +0.011 % differential.
-The extracted ota1 has 497 fF of wiring capacitance and stage 1 1,823 fF (the extraction is
-capacitance only). Against the schematic, extraction moves the residue settling from 0.011 to
-0.012 mV and the held output error from +0.44 to +0.57 % at tt, and slows each comparator's decision
-at 10 mV from 0.78 to 1.34 ns (CK to VALID, measured once on the comparator cell alone), which the
-gain phase absorbs.
-
-### CPU time
-
-The same CI run took these CPU times, one ngspice thread each, as ngspice accounts for its analyses:
-
-| Bench | tt | ss_cold | ff_hot | Plan |
-|---|---|---|---|---|
-| adc_record (112 conversions from the ramp, with its trim search) | 21.0 min | 23.8 min (20.9 for the record alone) | 21.7 min | 25 min |
-| stage1_settle, extracted (15 cycles), in adc.toml | 180 s | 203 s (136 s at 105 C) | 170 s | 3 min |
-| stage1_settle, extracted, in stage1.toml | 206 s | 215 s | 187 s | 3 min |
-| delay_trim (17 short runs), each supply and temperature point | 111 to 181 s | 103 to 115 s | 122 to 130 s | 1 min |
-| subadc_threshold, 30 samples | 1,322 s, 44 s a sample | | | 1 min a sample |
-| ota1_loop, in adc.toml and ota1.toml | 9 and 21 s | 5 and 12 s (6 s at 105 C) | 7 and 20 s | 30 s |
-| ota2_loop | 4 s | 7 s | 3 s | 30 s |
-
-The three configurations run side by side, and the whole of .ci/run took 24 minutes 26 seconds of
-wall time and 128 minutes of CPU (user time of every process, Magic and KLayout included). The record
-sets trtol to 10 and uses device bypass (oroval/record.py). `make record-accuracy` compares it at tt
-with a record at reltol = 1e-4, trtol = 7 and no bypass: over 107 gain phases stage 1's residue moved
-by at most 0.17 mV (0.018 LSB at the input), no sub-ADC decision changed, and three codes of the 112
-differ by one LSB (run on commit 5676e02). delay_trim exceeds its plan because P2D now drives the
-real comparators and DAC logic, which doubled each of its 19 runs.
-
-### Open points
-
-- The Python model, the logic bench, reset test and OpenROAD flow, their two planted faults and the
-  datasheet are not built yet; they stand in signoff/pending.
-- At ss_cold the residue settling error is 0.30 mV against 0.01 to 0.02 mV at the other corners,
-  and the threshold search saw the held output carry about 0.5 % of the previous period's residue
-  there. Both are far inside their limits, and their cause is not found yet.
-- Without mismatch the thresholds at ff_hot sit 5.5 and 6.5 mV inside their ideal values, against a
-  systematic budget of 5 mV in the plan, inside the locked 60 mV.
-- The extracted comparator takes 1.34 ns from CK to VALID at 10 mV, against the plan's 1 ns at 5 mV.
+The three configurations run side by side, and the whole of .ci/run took 23 minutes 54 seconds of
+wall time and 128 minutes of user CPU.
 
 ## Ports
 
@@ -193,10 +90,11 @@ committed, except doc/stage1_layout.png, which `make layout-png` draws from the 
 
 ## Tools and set-up
 
-The project needs ngspice (with d_cosim), xschem, Icarus Verilog, Magic, netgen, KLayout (with its
+The project needs ngspice (with d_cosim), xschem, Icarus Verilog, Magic, netgen, OpenROAD with its
+flow scripts in $FLOW_HOME, Yosys, KLayout (with its
 Python module for the layout picture), Python 3 and `signoff`, the project's sign-off command, which
 is installed on the design machines. The SKY130 kit is read from
-`$PDK_ROOT`. The Python packages (numpy, scipy, pytest) are installed by the make targets below.
+`$PDK_ROOT`. The Python packages (numpy, scipy, pytest, matplotlib) are installed by the make targets below.
 
 Two commands do all of the set-up on a fresh machine:
 

@@ -1,0 +1,243 @@
+# Oroval-Pipe datasheet
+
+Oroval-Pipe is an 8-bit, 10 MS/s pipelined ADC hard macro in SKY130 for the receive channel of a
+wearable ultrasound patch. It runs from one supply of 1.62 to 1.98 V over -40 to 105 C, takes a
+1.2 Vpp differential full scale around 0.8 V and is trimmed once in production.
+
+The first stage has no front-end sample-and-hold. Its MDAC samples the input directly, and at the
+start of the gain phase it holds that sample with C2 closed around the OTA and C1 floating, while the
+stage-1 sub-ADC latches on the held output. Only then is the DAC applied and the gain of two formed,
+so the MDAC and the sub-ADC share one sampling instant at any input frequency (I. Ahmed and
+D. A. Johns, "A High Bandwidth Power Scalable Sub-Sampling 10-Bit Pipelined ADC With Embedded Sample
+and Hold", Section II). A current-starved delay cell with its current sources between the inverter
+drains (the same paper, Section IV.C) sets that delayed phase. Five copies of one plain 1.5-bit stage
+and a 2-bit flash follow, and the logic aligns the decisions and adds the overlapping codes.
+
+## Block diagram
+
+```
+ VINP/VINN ──> STAGE 1 (embedded S/H MDAC) ──> STAGE 2 ──> ... ──> STAGE 6 ──> 2-BIT FLASH
+                 │ held output ──> SUB-ADC 1 (latched on P2D)     (stage_backend, five times)
+ CLK ──> CLOCK_GEN ──> P1 P1E P2 P2E ──> DELAY_CELL (TRIM[3:0]) ──> P2D
+ IBIAS ──> BIAS        VREFP/VREFN ──> REF_LADDER ──> comparator thresholds
+ 15 decisions ──> STAGE_ALIGN + ERROR_CORRECT + ADC_DIGITAL (SystemVerilog) ──> DOUT[7:0], DVALID
+```
+
+| Block | Contents |
+|---|---|
+| stage1 | two bootstrapped input switches, mdac1 (C1 = C2 = 200 fF a side, MIM), ota1 (folded cascode, switched-capacitor CMFB), two dynamic comparators and the DAC logic |
+| stage_backend | ota2, mdac2 (C1 = C2 = 100 fF a side), two comparators and the DAC logic, used for stages 2 to 6 |
+| flash2 | three comparators on the ladder taps at -Vref/2, 0 and +Vref/2 |
+| clock_gen, delay_cell | non-overlapping phases for every stage, and P2D from P2 with a 4-bit bias trim |
+| bias, ref_ladder | mirrors of IBIAS for the OTAs and the delay cell, and a res_high_po string for the thresholds |
+| logic | stage_align, error_correct and adc_digital in SystemVerilog, placed and routed on sky130hd |
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one domain for analog and logic |
+| VINP, VINN | analog in | 1.2 Vpp differential full scale around VCM (0.5 to 1.1 V on each side) |
+| VREFP, VREFN, VCM | analog in | 1.1 V, 0.5 V and 0.8 V; Vref = VREFP - VREFN = 0.6 V |
+| IBIAS | analog in | 20 uA into an on-chip NMOS diode |
+| CLK | digital in | 10 MHz, 50 % duty; CLK high is the stage-1 gain phase |
+| RST_N | digital in | asynchronous reset of the logic, low active |
+| TRIM[3:0] | digital in | delay-cell bias trim, static, set once in production |
+| DOUT[7:0], DVALID | digital out | offset binary code, registered on the rising CLK edge, 4 cycles of latency |
+
+## Timing
+
+| Phase | Nominal | Notes |
+|---|---|---|
+| P1 (stage-1 track) | 48 ns | about 1 ns of non-overlap on each side |
+| P1E falling | 0.5 ns before P1 | stage-1 bottom-plate switch opens, the one sampling instant |
+| P2 (gain phase) | 48 ns | C2 flipped around the OTA at its start |
+| P2 to P2D | 18 % of P2 after trim | the specification window is 12 to 25 % |
+| stage-1 DAC | after both comparators are valid | the same rule holds in every stage |
+| residue deadline | P2E falling | stage-2 bottom-plate switch opens |
+
+Stages 2, 4 and 6 sample in P2 and amplify in P1, stages 3 and 5 the other way round. The decisions
+reach the logic at these times, which are also the input delays of the flow's constraints:
+
+| Decisions | Change after | Captured on |
+|---|---|---|
+| D1H, D1L | 8 to 16 ns after CLK rises | the next rising edge |
+| D2, D4, D6 | 0.2 to 3 ns after CLK falls | the rising edge |
+| D3, D5, F1 to F3 | 0.2 to 3 ns after CLK rises | the falling edge |
+
+DVALID rises on the fourth rising edge after RST_N is released, with the first code whose decisions
+were all captured after the release.
+
+## Trim procedure
+
+The delayed phase is trimmed once, at 1.8 V and 27 C, by TRIM[3:0]:
+
+1. Run the part at 10 MS/s and measure the time from P2 rising to P2D rising for each code, as a
+   share of the P2 high time (the delay_trim bench does this in simulation).
+2. Pick the code nearest 18 %. The delay falls as the code rises.
+3. Keep that code at every supply and temperature.
+
+oroval/trim.py is the procedure as the benches run it, and it prints the untrimmed spread beside the
+result.
+
+## Results
+
+Every figure below comes from `make check` in a clean clone of commit ad865de (its CI run, 8 cores),
+unless it names another run. Stage 1 and ota1 are their extracted layouts (capacitance only) in
+every bench that holds them, and every other block is its schematic with junction areas and
+estimated wire loads. The model's rows come from the Python model, with parameters that the same
+run's block simulations gave at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C), and "slow-hot" is ss at 1.62 V and
+105 C with high R and C, the slowest point.
+
+| Row of the specification | Bench | From | Limit | tt | ss_cold | ff_hot | slow-hot |
+|---|---|---|---|---|---|---|---|
+| Code error from a best-fit sine, 100 conversions of 4.9 MHz at -0.5 dBFS | adc_record | transistors, stage 1 extracted | at most 3 LSB | 0.77 LSB | 0.54 LSB | 0.58 LSB | |
+| SNDR of the same record | adc_record | transistors | printed | 48.5 dB | 49.3 dB | 49.2 dB | |
+| Start-up from the supply ramp | adc_record | transistors | at most 20 conversions | 7 | 7 | 7 | |
+| Power from VDD and the references, 10 MS/s | adc_record | transistors | at most 9 mW (stretch 4 mW) | 2.55 mW | | | |
+| Model against the record, noise and mismatch off | adc_record | model and transistors | at most 2 dB | 0.50 dB | 0.71 dB | 0.59 dB | |
+| Model SNDR, median of 200 parts | adc_model | model | at least 46 dB (stretch 48 dB) | 48.99 dB | 49.05 dB | 48.89 dB | 48.99 dB |
+| Model SNDR, 1st percentile and lowest part | adc_model | model | printed | 48.78, 48.74 dB | 48.82, 48.77 dB | 48.65, 48.61 dB | 48.80, 48.74 dB |
+| Residue settling, largest step | stage1_settle | extracted stage 1 | at most 1.2 mV | 0.012 mV | 0.30 mV | 0.015 mV | 0.003 mV |
+| Delayed phase after trim, 1.62 to 1.98 V and -40 to 105 C | delay_trim | transistors | 12 to 25 % | within the window at every point (codes 8, 11, 6) | | | |
+| Stage-1 sub-ADC threshold error, 3 sigma of 30 samples | subadc_threshold | transistors, stage 1 extracted, mismatch | within 60 mV | upper -31.5 to +32.7 mV, lower -32.8 to +33.6 mV | | | |
+| ota1 open-loop gain, gain-phase network | ota1_loop | extracted ota1 | at least 60 dB | 69.2 dB | 68.3 dB | 68.7 dB | 65.7 dB |
+| ota1 phase margin, gain phase | ota1_loop | extracted ota1 | at least 60 deg | 93.7 | 97.4 | 89.3 | 106.0 |
+| ota1 phase margin, hold | ota1_loop | extracted ota1 | at least 45 deg | 84.5 | 69.2 | 82.7 | |
+| ota1 CM margin, worst network | ota1_loop | extracted ota1 | at least 45 deg | 64.3 | 62.4 | 65.8 | |
+| ota2 phase margin with stage 6's load | ota2_loop | schematic | at least 60 deg | 80.9 | 79.6 | 79.8 | |
+| ota2 CM margin, worst network | ota2_loop | schematic | at least 45 deg | 66.7 | 65.3 | 68.4 | |
+| Logic against the model's codes | logic_bench | RTL | 0 failures, at least 1,000 vectors | 0 of 2,176 | | | |
+| Unknown output bits after reset | logic_reset | RTL | 0 | 0 | | | |
+| Routed logic: violations, setup and hold slack (slow; fast) | logic_flow | routed sky130hd | 0, no negative slack | 0; 43.13 and 0.68 ns; 46.97 and 0.21 ns | | | |
+
+signoff/adc.toml, signoff/stage1.toml and signoff/ota1.toml all ended SIGNOFF PASS in that run, and
+the three planted faults of adc.toml (a bias label, a short mdac2 feedback capacitor at 35.1 dB of
+model SNDR in a separate run, and a misaligned stage-4 delay line) and the layout fault of
+stage1.toml were each caught.
+
+The record trims the part first, as in production, and keeps that code at the corner. Its SNDR comes
+from transient devices, which are silent in ngspice, so it holds quantisation, distortion and
+settling but no thermal noise. The model's noise is an estimate from .noise, because ngspice has no
+periodic noise analysis.
+
+## The model
+
+oroval/model.py converts each sample through stage 1, the five back-end stages and the flash, one
+function for each step, and adds the codes as error_correct.sv does. Its parameters come from block
+simulations that adc_model (and the record, for its own comparison) runs at the corner:
+
+| Part of the model | Parameters | Simulation |
+|---|---|---|
+| Sampling | boot switch delay, gain error and cubic term at 4.9 MHz; kT/C of stage 1 and the back end | boot-switch transient with mdac1's capacitors; .noise of the sampling networks |
+| Held output | held gain at P2D, hold time constant, delayed phase, decision time | stage-1 transient (extracted); AC of ota1's hold network |
+| Sub-ADC | systematic thresholds of stage 1 through the real path, of the back end with stages 2, 4 and 6 latching together, and of the flash; random offset of the comparator and of the ladder | subadc_threshold deck; a transient of the ladder and nine comparators; mismatch transient of 30 comparators and op of 30 ladders |
+| Residue | stage gain, DAC step and compression; A0, feedback factor and crossing of both OTAs; C1/C2 spread | stage-1 and stage_backend transients; AC of the loop benches; mismatch AC of 100 capacitor draws |
+| Noise | OTA output noise in the gain-phase network | .noise of the closed loop |
+
+The residue of a stage is r = ((1 + c) v - c D Vref) A0 beta / (1 + A0 beta), settled from its
+starting value with the loop's time constant over the time left in the phase, then compressed by
+k r^3. The ratio c is the one that gives the measured stage gain through the measured loop gain, and
+each part draws its own error on it. Stage 1 starts from its held output, the back end from zero.
+
+`sndr_db` is the median of 200 seeded parts, each with its own capacitor ratios and comparator
+offsets and with thermal noise, converting 4096 samples of a coherent 4.90 MHz sine at -0.5 dBFS.
+The first percentile and the lowest part are printed beside it.
+
+The kit gives cap_mim_m3_1 a local mismatch of 4.7e-3 over the square root of the area in um2, so a
+100 fF unit spreads by 0.07 % and stage 1's C1/C2 by 0.046 % (1 sigma, differential). The plan had
+assumed 0.41 % a unit. Capacitor matching therefore costs far less than its budget, and the model's
+spread between parts is small.
+
+### Model curves
+
+These come from `make model-curves` (oroval/curves.py) on the parameters of an adc_model run at tt
+on the tree of commit ad865de, a nominal part with thermal noise:
+
+| Curve | Result |
+|---|---|
+| SNDR from 0.5 to 25 MHz (five Nyquist zones) | 48.9 to 49.1 dB |
+| SNDR against the delayed phase, 2 to 40 % | 48.98 dB at 2 %, 48.99 dB from 6 to 40 % |
+| SNDR against level | 49.4 dB at 0 dBFS, 39.6 dB at -10 dBFS, 29.8 dB at -20 dBFS |
+| DNL and INL from 2^18 conversions | largest 0.14 LSB and 0.21 LSB |
+
+![SNDR against input frequency](model_sndr_frequency.png)
+![SNDR against delayed phase](model_sndr_delay.png)
+![SNDR against level](model_sndr_level.png)
+![DNL](model_dnl.png)
+![INL](model_inl.png)
+![Output spectrum](model_spectrum.png)
+
+The curve against input frequency reaches the fifth Nyquist zone. The model's only frequency
+dependence is the boot switch's distortion, which is scaled with the input frequency from its value
+at 4.9 MHz, so the flat curve says that nothing else in the model moves with frequency. That is the
+point of the embedded sample-and-hold, because the MDAC and the sub-ADC see one sampling instant.
+
+Against the delayed phase, Ahmed and Johns ("A High Bandwidth Power Scalable Sub-Sampling 10-Bit
+Pipelined ADC With Embedded Sample and Hold", Section V, Figs. 20 and 21) measured MSB errors only
+below 10 % of the settling time and a loss of SNDR only above 25 %. Our model shows neither between
+2 and 40 %. With a hold time constant of 0.78 ns, the held output at 2 % is already 71 % of its final
+value, which the redundancy of ±Vref/4 absorbs, and at 40 % the residue still has 17 time constants
+to settle. The model's hold settling is linear and has no slewing, so it is optimistic at the short
+end. `make record-short-delay` runs the transistor record at the shortest delay that the trim
+reaches, beside the model at the same delay, as a check. It has not been run yet.
+
+## Power by block
+
+`make power-blocks` runs 20 conversions at tt (code 8) with a 0 V probe in each block's VDD, in a
+copy of adc_core that only this measurement uses. The logic is not in this run. Run on the tree of
+commit ad865de:
+
+| Block | Power |
+|---|---|
+| Stage 1 (ota1, boot switches, comparators, DAC logic) | 0.606 mW |
+| Stages 2 to 6, each | 0.308 mW |
+| Bias | 0.179 mW |
+| Clock generator | 0.118 mW |
+| Delay cell | 0.046 mW |
+| Flash | 0.006 mW |
+| References (VREFP, VREFN, VCM) | 0.025 mW |
+| Total | 2.55 mW |
+
+## Logic
+
+The logic is checked by three benches, which run with no analog corner:
+
+- logic_bench drives adc_digital in Icarus with 2,176 decision vectors from the model (a full-scale
+  ramp, a coherent sine, over-range and random inputs of a part with drawn offsets). Each decision
+  changes at a time drawn across its window in the table above, and the bench checks DOUT and
+  DVALID at every rising edge against the model's codes.
+- logic_reset asserts RST_N seven times in a running stream, the first while every register is
+  still unknown, and counts the output bits that are ever unknown after that.
+- logic_flow takes the RTL through the stock OpenROAD flow on sky130hd (flow/config.mk) and times the
+  routed design at ss, 1.60 V, 100 C and at ff, 1.95 V, -40 C, one corner at a time, with a 5 %
+  derate and the input delays of the table above (flow/adc_digital.sdc).
+
+## Stage 1 layout
+
+![Stage 1 layout](stage1_layout.png)
+
+Stage 1 is drawn in Magic Tcl by layout/stage1.tcl as one cell of 255 x 117 um, with ota1
+(64 x 54 um) as its own cell. From left to right it holds the two boot switches, the MDAC with C1
+and C2 of both sides in one common-centroid array of 6.9 um MIM units inside a ring of 16 dummies,
+ota1, the two comparators and the DAC logic. The summing nodes run alone on metal2 between the MDAC
+and ota1, and the outputs run beside VSS shields. From the extraction, each output couples at most
+0.005 fF to a summing node, and C1/C2 comes out +0.011 % from one (differential).
+
+## CPU time and what stays open
+
+The CPU time of every bench of that CI run is in the README. The whole .ci/run took 23 minutes
+54 seconds on 8 cores.
+
+- The model's hold settling has no slewing, and `make record-short-delay` has not been run.
+- When stages 2, 4 and 6 latch together, their kick moves the back-end thresholds to about
+  ±103 mV and the flash's to ±266 mV, against ±150 and ±300 mV. Both lie inside the redundancy, and
+  the model uses the measured values.
+- The noise of the sampling networks reads about 14 % below kT/C in .noise with the kit's
+  transistor noise model.
+- At ss_cold the residue settling error is 0.30 mV against about 0.01 mV elsewhere, and the held
+  output carries about 0.5 % of the previous residue there. The cause is not found.
+- The extracted comparator takes 1.34 ns from CK to VALID at 10 mV, against a plan of 1 ns.
+- ota2 keeps standard-threshold CMFB switches, which have a dead zone at ss, 1.62 V, -40 C. No row
+  of the back-end stages failed.
