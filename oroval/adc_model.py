@@ -17,13 +17,17 @@ LEVEL_DBFS = -0.5
 
 
 def block_parameters(folder, corner, trim_code=None):
-    """Every model parameter from this run's block simulations, with its source."""
+    """Every model parameter from this run's block simulations, with its source, also written to
+    parameters.txt in the run folder for the curves."""
     from . import backend_blocks, stage1_blocks
 
     front = stage1_blocks.simulate(folder, corner, trim_code=trim_code)
     back = backend_blocks.simulate(folder, corner)
     table = blocks.merge(front, back)
-    return model.Parameters.from_table(table), table
+    parameters = model.Parameters.from_table(table)
+    model.write_parameters(parameters, folder / "parameters.txt",
+                           {name: parameter.source for name, parameter in table.items()})
+    return parameters, table
 
 
 def sndr_of_draws(parameters, draws=DRAWS, seed=SEED, conversions=CONVERSIONS, cycles=CYCLES,
@@ -59,13 +63,6 @@ def input_referred_noise_v2(parameters):
     return total
 
 
-def print_parameters(table):
-    for name, parameter in table.items():
-        print(f"{name} = {parameter.value:.6g}")
-    for name, parameter in table.items():
-        print(f"source of {name} ({parameter.unit}): {parameter.source}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, default=DRAWS)
@@ -76,8 +73,6 @@ def main(argv=None):
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     parameters, table = block_parameters(folder, corner)
     simulated = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    model.write_parameters(parameters, folder / "parameters.txt",
-                           {name: parameter.source for name, parameter in table.items()})
 
     figures = summary(sndr_of_draws(parameters, draws=args.draws))
     quiet = sinefit.sndr_db(model.convert(*model.sine(CONVERSIONS, CYCLES, LEVEL_DBFS)[:2],
@@ -85,7 +80,7 @@ def main(argv=None):
     noise = input_referred_noise_v2(parameters)
     signal = (model.FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)) ** 2 / 2
 
-    print_parameters(table)
+    blocks.print_parameters(table)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"sndr_no_noise_no_mismatch_db = {quiet:.4g}")

@@ -585,13 +585,7 @@ def simulate(folder, corner, account=None):
 def main():
     account = {}
     parameters = simulate(ngspice.work_folder(), ngspice.corner(), account=account)
-    for name, parameter in parameters.items():
-        print(f"{name} = {parameter.value:.6g}")
-    for name, parameter in parameters.items():
-        print(f"  {name}: {parameter.unit}, {parameter.source}")
-    for name, seconds in account.items():
-        print(f"cpu_{name} = {seconds:.2f}")
-    print(f"cpu_total_s = {sum(account.values()):.2f}")
+    blocks.print_parameters(parameters, account)
     return 0
 
 

@@ -42,3 +42,15 @@ def merge(*groups):
                 raise TypeError(f"parameter {name} is not a Parameter")
             table[name] = parameter
     return table
+
+
+def print_parameters(table, account=None):
+    """Each parameter as `name = value`, then its unit and source, then the CPU seconds of each run."""
+    for name, parameter in table.items():
+        print(f"{name} = {parameter.value:.6g}")
+    for name, parameter in table.items():
+        print(f"source of {name} ({parameter.unit}): {parameter.source}")
+    if account is not None:
+        for name, seconds in account.items():
+            print(f"cpu_{name} = {seconds:.2f}")
+        print(f"cpu_total_s = {sum(account.values()):.2f}")

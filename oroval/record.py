@@ -133,10 +133,8 @@ def main(argv=None):
 
     # The model's own block simulations, at the record's corner and trim code
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    parameters, table = adc_model.block_parameters(folder, corner, trim_code=code)
+    parameters, _ = adc_model.block_parameters(folder, corner, trim_code=code)
     model_cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
-    model.write_parameters(parameters, folder / "parameters.txt",
-                           {name: parameter.source for name, parameter in table.items()})
     model_sndr = model_sndr_db(parameters, args.conversions, args.cycles)
     print(f"max_error_lsb = {report['max_error_lsb']:.4g}")
     print(f"sndr_db = {report['sndr_db']:.4g}")

@@ -563,13 +563,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     account = {}
     parameters = simulate(ngspice.work_folder(), ngspice.corner(), trim_code=args.trim_code, account=account)
-    for name, parameter in parameters.items():
-        print(f"{name} = {parameter.value:.6g}")
-    for name, parameter in parameters.items():
-        print(f"  {name}: {parameter.unit}, {parameter.source}")
-    for name, seconds in account.items():
-        print(f"cpu_{name} = {seconds:.2f}")
-    print(f"cpu_total_s = {sum(account.values()):.2f}")
+    blocks.print_parameters(parameters, account)
     return 0
 
 
