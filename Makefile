@@ -114,7 +114,7 @@ record-short-delay: all
 
 # Supply power of each block at tt, from 20 conversions with current probes in a copy of adc_core
 power-blocks: all
-	printf 'include = "signoff/adc.toml"\n\n[[bench]]\nname = "block_power"\ncommand = "python3 -m oroval.power"\ncell = ["stage1", "ota2", "bias", "mdac2", "dac_logic", "comparator", "ref_ladder", "delay_cell", "clock_gen"]\nminutes = 60\n' > build/power.toml
+	printf 'include = "signoff/adc.toml"\n\n[[bench]]\nname = "block_power"\ncommand = "python3 -m oroval.power"\ncell = ["stage1", "ota2", "bias", "mdac2", "dac_logic", "comparator", "ref_ladder", "stage1_ladder", "delay_cell", "clock_gen"]\nminutes = 60\n' > build/power.toml
 	signoff sim build/power.toml block_power --corner tt
 
 # The committed layout picture, drawn from the built GDS

@@ -27,7 +27,8 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_gen
 xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell
 xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ibd vdd vss bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ref_ladder
-xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e p2 p2b p2e p2eb p2d vdd vss stage1
+xladder1 vrefp vrefn s1tap3 s1tap5 vss stage1_ladder
+xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm s1tap3 s1tap5 ib1 p1 p1b p1e p2 p2b p2e p2eb p2d vdd vss stage1
 xs2 o1p o1n o2p o2n d2h d2hb d2l d2lb vrefp vrefn vcm tap3 tap5 ib2 p2 p2b p2e p2eb p1 p1b vdd vss stage_backend
 
 * PRESETS

@@ -3,6 +3,7 @@ Stage-1 sub-ADC thresholds, searched through the whole first stage
 .include build/xschem/delay_cell.spice
 .include build/xschem/bias.spice
 .include build/xschem/ref_ladder.spice
+.include build/xschem/stage1_ladder.spice
 .include build/xschem/comparator.spice
 .include build/xschem/dac_logic.spice
 .include build/xschem/mdac2.spice
@@ -10,6 +11,7 @@ Stage-1 sub-ADC thresholds, searched through the whole first stage
 .include build/xschem/mdac1.spice
 .include build/xschem/ota1.spice
 .include spice/stage1.spice
+.include spice/flash2.spice
 .param vdd=1.8
 
 * SEARCH PLAN
@@ -40,12 +42,13 @@ vtrim2 trim2 0 0
 vclk clk_src 0 pulse(0 {vdd} {first_rise} 150p 150p 49.85n {period})
 rclk clk_src clk 50
 
-* STAGE 1
+* STAGE 1 ON ITS OWN STRING
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_gen
 xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell
 xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ibd vdd vss bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ref_ladder
-xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e p2 p2b p2e p2eb p2d vdd vss stage1
+xladder1 vrefp vrefn s1tap3 s1tap5 vss stage1_ladder
+xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm s1tap3 s1tap5 ib1 p1 p1b p1e p2 p2b p2e p2eb p2d vdd vss stage1
 
 * STAGE 2 INPUT
 * Stage 2's MDAC is held in its sampling phase, with its amplifier's output at VCM as in reset,
@@ -55,6 +58,45 @@ xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e
 xmdac2 o1p o1n s2gp s2gn vcm vcm vrefp vrefn vcm vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss mdac2
 xcmp2hi o1p o1n tap5 tap3 p2eb d2h d2hb v2h vdd vss comparator
 xcmp2lo o1p o1n tap3 tap5 p2eb d2l d2lb v2l vdd vss comparator
+
+* LATER COMPARATOR GROUPS
+* Stages 3 to 6 and the flash as comparators alone, clocked as in adc_core: stages 3 and 5 and
+* the flash latch on P1EB as CLK rises, 7 to 13 ns before stage 1's P2D, and stages 4 and 6 with
+* stage 2 on P2EB. In this search their stages' inputs lie near zero, as stage 2's residue does,
+* so each group sees 30 mV of alternating sign from VCM through 1 kOhm in place of its stage's OTA.
+vlatep latep 0 0.815
+vlaten laten 0 0.785
+rlate3p latep in3p 1k
+rlate3n laten in3n 1k
+rlate4p laten in4p 1k
+rlate4n latep in4n 1k
+rlate5p latep in5p 1k
+rlate5n laten in5n 1k
+rlate6p laten in6p 1k
+rlate6n latep in6n 1k
+rlatefp latep infp 1k
+rlatefn laten infn 1k
+xcmp3hi in3p in3n tap5 tap3 p1eb d3h d3hb v3h vdd vss comparator
+xcmp3lo in3p in3n tap3 tap5 p1eb d3l d3lb v3l vdd vss comparator
+xcmp4hi in4p in4n tap5 tap3 p2eb d4h d4hb v4h vdd vss comparator
+xcmp4lo in4p in4n tap3 tap5 p2eb d4l d4lb v4l vdd vss comparator
+xcmp5hi in5p in5n tap5 tap3 p1eb d5h d5hb v5h vdd vss comparator
+xcmp5lo in5p in5n tap3 tap5 p1eb d5l d5lb v5l vdd vss comparator
+xcmp6hi in6p in6n tap5 tap3 p2eb d6h d6hb v6h vdd vss comparator
+xcmp6lo in6p in6n tap3 tap5 p2eb d6l d6lb v6l vdd vss comparator
+xflash infp infn f1 f2 f3 tap2 tap4 tap6 p1eb vdd vss flash2
+
+* WIRE ESTIMATES
+* The clock trunks of adc_core
+cwp1 p1 vss 60f
+cwp1b p1b vss 60f
+cwp2 p2 vss 60f
+cwp2b p2b vss 60f
+cwp1e p1e vss 40f
+cwp1eb p1eb vss 40f
+cwp2e p2e vss 40f
+cwp2eb p2eb vss 40f
+cwp2d p2d vss 10f
 
 * INPUT
 binp inp_src 0 v = 0.8 + 0.5*v(input)

@@ -7,8 +7,10 @@ xclk CLK P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS clock_gen
 xdelay P2 P2D TRIM0 TRIM1 TRIM2 TRIM3 IBD VDD VSS delay_cell
 xbias IBIAS IB1 IB2 IB3 IB4 IB5 IB6 IBD VDD VSS bias
 xladder VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS ref_ladder
+* Stage 1's thresholds have a string of their own, away from the kick of the other groups.
+xladder1 VREFP VREFN S1TAP3 S1TAP5 VSS stage1_ladder
 
-xs1 VINP VINN O1P O1N D1H D1HB D1L D1LB VREFP VREFN VCM TAP3 TAP5 IB1 P1 P1B P1E P2 P2B P2E P2EB P2D VDD VSS stage1
+xs1 VINP VINN O1P O1N D1H D1HB D1L D1LB VREFP VREFN VCM S1TAP3 S1TAP5 IB1 P1 P1B P1E P2 P2B P2E P2EB P2D VDD VSS stage1
 xs2 O1P O1N O2P O2N D2H D2HB D2L D2LB VREFP VREFN VCM TAP3 TAP5 IB2 P2 P2B P2E P2EB P1 P1B VDD VSS stage_backend
 xs3 O2P O2N O3P O3N D3H D3HB D3L D3LB VREFP VREFN VCM TAP3 TAP5 IB3 P1 P1B P1E P1EB P2 P2B VDD VSS stage_backend
 xs4 O3P O3N O4P O4N D4H D4HB D4L D4LB VREFP VREFN VCM TAP3 TAP5 IB4 P2 P2B P2E P2EB P1 P1B VDD VSS stage_backend
