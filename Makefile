@@ -79,6 +79,8 @@ check: test
 	$(PYTHON) -m oroval.cputime build/signoff/ota1/spec || status=1; \
 	echo "MISMATCH SAMPLES"; $(PYTHON) -m oroval.samples build/signoff/adc/spec/subadc_threshold \
 		upper_error_mv lower_error_mv || status=1; \
+	echo "DELAYED PHASE OF EACH PROCESS CORNER, TRIMMED AND UNTRIMMED"; \
+	$(PYTHON) -m oroval.spread build/signoff/adc/spec/delay_trim || status=1; \
 	echo "OUTPUT TO SUMMING-NODE COUPLING, EXTRACTED STAGE 1"; \
 	$(PYTHON) -m oroval.coupling build/signoff/stage1/netlists/stage1.spice || status=1; \
 	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
@@ -114,7 +116,7 @@ record-short-delay: all
 
 # Supply power of each block at tt, from 20 conversions with current probes in a copy of adc_core
 power-blocks: all
-	printf 'include = "signoff/adc.toml"\n\n[[bench]]\nname = "block_power"\ncommand = "python3 -m oroval.power"\ncell = ["stage1", "ota2", "bias", "mdac2", "dac_logic", "comparator", "ref_ladder", "delay_cell", "clock_gen"]\nminutes = 60\n' > build/power.toml
+	printf 'include = "signoff/adc.toml"\n\n[[bench]]\nname = "block_power"\ncommand = "python3 -m oroval.power"\ncell = ["stage1", "ota2", "bias", "mdac2", "dac_logic", "comparator", "ref_ladder", "delay_cell", "delay_out", "clock_gen"]\nminutes = 60\n' > build/power.toml
 	signoff sim build/power.toml block_power --corner tt
 
 # The committed layout picture, drawn from the built GDS

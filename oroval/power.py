@@ -41,7 +41,9 @@ def deck(vdd, core, probes, trim_code):
         ngspice.includes("stage_backend", "flash2"),
         f'.include "{core}"',
         *lines,
-        f"xcore vinp vinn clk trim0 trim1 trim2 trim3 ibias vrefp vrefn vcm {decisions} vdd vss adc_core",
+        *record.TEST_PINS,
+        f"xcore vinp vinn clk trim0 trim1 trim2 trim3 test test_select ibias vrefp vrefn vcm {decisions} delay_out "
+        "vdd vss adc_core",
         ".save i(vvdd) i(vrefp) i(vrefn) i(vcm) " + " ".join(currents),
         ".option klu reltol=3e-4 bypass=1",
         ".control",

@@ -16,6 +16,15 @@ FULL_SCALE = 1.2           # V peak-to-peak, differential
 SOURCE_OHMS = 50           # each side
 HIERARCHY = ("stage_backend", "flash2", "adc_core", "adc_logic")
 SAMPLING_LEAD = 1e-9       # stage 1 samples as P1E falls, about 1 ns ahead of the rising CLK edge
+DELAY_PERIODS = (4, 3, 2)  # periods before the end of the record in which P2 to P2D is read
+
+# TEST PINS
+# Test mode stays off, and DELAY_OUT carries the tester's 1 pF.
+TEST_PINS = [
+    "vtest test 0 0",
+    "vtest_select test_select 0 0",
+    f"xload_pin delay_out vss sky130_fd_pr__cap_mim_m3_1 W={trim.PIN_LOAD_SIDE} L={trim.PIN_LOAD_SIDE} MF=1",
+]
 
 
 def stimulus(vdd, conversions, cycles, spare, trim_code):
@@ -61,9 +70,11 @@ def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8, options=OPT
         "* adc_record",
         ngspice.includes(*HIERARCHY),
         *lines,
-        f"xcore vinp vinn clk trim0 trim1 trim2 trim3 ibias vrefp vrefn vcm {decisions} vdd vss adc_core",
+        *TEST_PINS,
+        f"xcore vinp vinn clk trim0 trim1 trim2 trim3 test test_select ibias vrefp vrefn vcm {decisions} delay_out "
+        "vdd vss adc_core",
         f"xlogic clk rst_n {decisions} dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid adc_logic",
-        ".save i(vvdd) i(vrefp) i(vrefn) i(vcm) v(clk) v(xcore.o1p) v(xcore.o1n)",
+        ".save i(vvdd) i(vrefp) i(vrefn) i(vcm) v(clk) v(xcore.o1p) v(xcore.o1n) v(xcore.p2) v(xcore.p2d)",
         "* KLU is faster on a circuit of this size, and no .noise runs here.",
         options,
         "* The analysis is run from .control alone. With a .tran card as well, batch ngspice starts a second",
@@ -77,11 +88,31 @@ def deck(vdd, conversions=100, cycles=CYCLES, spare=12, trim_code=8, options=OPT
         f"meas tran irefp avg i(vrefp) from={start:g} to={stop:g}",
         f"meas tran irefn avg i(vrefn) from={start:g} to={stop:g}",
         f"meas tran icm avg i(vcm) from={start:g} to={stop:g}",
+        *delay_measures(vdd, conversions + spare),
         "wrdata residue.txt v(clk) v(xcore.o1p)-v(xcore.o1n)",
         "rusage all",
         ".endc",
     ]
     return "\n".join(body) + "\n.end\n"
+
+
+def delay_measures(vdd, periods):
+    """P2's edges and P2D's rise inside adc_core, each in its own period near the end of the record."""
+    lines = []
+    for back in DELAY_PERIODS:
+        after = f"td={(periods - back) * PERIOD:g}"
+        lines += [f"meas tran core_p2_rise_{back} when v(xcore.p2)={vdd / 2:g} rise=1 {after}",
+                  f"meas tran core_p2_fall_{back} when v(xcore.p2)={vdd / 2:g} fall=1 {after}",
+                  f"meas tran core_p2d_rise_{back} when v(xcore.p2d)={vdd / 2:g} rise=1 {after}"]
+    return lines
+
+
+def core_delay_pct(log):
+    """Mean P2 to P2D inside adc_core over the periods read, in percent of P2's high time."""
+    edges = ("core_p2_rise", "core_p2_fall", "core_p2d_rise")
+    values = ngspice.measures(log, [f"{edge}_{back}" for back in DELAY_PERIODS for edge in edges])
+    shares = [trim.delay_pct(*(values[f"{edge}_{back}"] for edge in edges)) for back in DELAY_PERIODS]
+    return sum(shares) / len(shares)
 
 
 def power_mw(currents, vdd):
@@ -118,9 +149,10 @@ def main(argv=None):
 
     # The part is trimmed once, as in production, and keeps that code at the corner's supply and temperature.
     if args.trim_code is None:
-        code = trim.pick(trim.simulate(trim.CODES, trim.SEARCH_VDD, trim.SEARCH_TEMP, folder, "trim_search"))
+        code, _ = trim.search(folder)
     else:
         code = args.trim_code
+    reduced_pct = trim.measure((code,), corner["vdd"], corner["temp"], folder, "trim_point")[code].internal_pct
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     options, xtrtol = (REFERENCE_OPTIONS, REFERENCE_XTRTOL) if args.reference else (OPTIONS, XTRTOL)
@@ -130,6 +162,7 @@ def main(argv=None):
     rows = sinefit.read_codes(folder / "codes.txt")
     report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)
     currents = ngspice.measures(log, ["ivdd", "irefp", "irefn", "icm"])
+    core_pct = core_delay_pct(log)
 
     # The model's own block simulations, at the record's corner and trim code
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -141,6 +174,9 @@ def main(argv=None):
     print(f"startup_conversions = {report['startup_conversions']}")
     print(f"power_mw = {power_mw(currents, corner['vdd']):.4g}")
     print(f"trim_code = {code}")
+    print(f"core_delay_pct = {core_pct:.3f}")
+    print(f"reduced_delay_pct = {reduced_pct:.3f}")
+    print(f"delay_gap_pct = {core_pct - reduced_pct:.3f}")
     print(f"model_sndr_db = {model_sndr:.4g}")
     print(f"model_gap_db = {abs(model_sndr - report['sndr_db']):.3g}")
     print(f"cpu_minutes = {cpu_minutes:.3g}")

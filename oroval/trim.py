@@ -1,7 +1,8 @@
-"""Delay-cell trim: the code whose delayed phase is nearest 18 % of the gain phase, searched at 1.8 V and 27 C."""
+"""Delay-cell trim through the DELAY_OUT pin: the code whose window is nearest 18 % of P2, searched at 1.8 V and 27 C."""
 
 import math
 import sys
+from dataclasses import dataclass
 
 from . import ngspice
 
@@ -13,8 +14,28 @@ SEARCH_TEMP = 27.0
 PERIOD = 100e-9
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 PHASE_LOAD_SIDE = 22       # um, cap_mim_m3_1, about 1 pF on each clock phase
+PIN_LOAD_SIDE = 22         # um, cap_mim_m3_1, the tester's 1 pF on DELAY_OUT
 P2D_WIRE = "10f"           # the trunk estimate of adc_core
 HELD_MV = 80               # differential held output seen by the two comparators
+SELECT_RELEASE = 80e-9     # TEST_SELECT falls in the first P1, between the two test states
+
+# Each edge is read at half the supply. The first period shows P2 on the pin and the second the window.
+EDGES = {
+    "p2_rise": ("p2", "rise=2"),
+    "p2_fall": ("p2", "fall=2"),
+    "p2d_rise": ("p2d", "rise=2"),
+    "phase_rise": ("delay_out", "rise=1"),
+    "phase_fall": ("delay_out", "fall=1"),
+    "window_rise": ("delay_out", "rise=2"),
+    "window_fall": ("delay_out", "fall=2"),
+}
+
+
+@dataclass(frozen=True)
+class Reading:
+    internal_pct: float    # P2 to P2D inside the core, in percent of P2's high time
+    pin_pct: float         # window on DELAY_OUT over P2's high time on DELAY_OUT
+    window_error_ns: float  # window width on the pin less the internal one
 
 
 def deck(codes, vdd, temp):
@@ -34,15 +55,23 @@ def deck(codes, vdd, temp):
         "* The other bias outputs feed OTA diodes elsewhere, so they are held near a diode voltage here.",
         "vsink sink vss 0.7",
         "",
+        "* TEST PINS",
+        "vtest test_src 0 {supply}",
+        "rtest test_src test 50",
+        f"vselect select_src 0 pwl(0 {{supply}} {SELECT_RELEASE:g} {{supply}} {SELECT_RELEASE + 150e-12:g} 0)",
+        "rselect select_src test_select 50",
+        "",
         "* BLOCKS",
         "xclock clk " + " ".join(PHASES) + " vdd vss clock_gen",
         "xbias ibias sink sink sink sink sink sink ibd vdd vss bias",
         "xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell",
         *[f"vtrim{k} trim{k} vss " + bit.format(2 ** k, 2 ** (k + 1)) for k in range(4)],
+        "xout p2 p2d test test_select delay_out vdd vss delay_out",
         "",
         "* LOADS",
         *[f"xload_{phase} {phase} vss sky130_fd_pr__cap_mim_m3_1 W={PHASE_LOAD_SIDE} L={PHASE_LOAD_SIDE} MF=1"
           for phase in PHASES],
+        f"xload_pin delay_out vss sky130_fd_pr__cap_mim_m3_1 W={PIN_LOAD_SIDE} L={PIN_LOAD_SIDE} MF=1",
         "* P2D clocks both stage-1 comparators, which drive the DAC logic, and decide on a held",
         "* output inside the thresholds, so that each latches the way it does in a conversion.",
         f"vheldp heldp vss {0.8 + HELD_MV / 2000:g}",
@@ -53,7 +82,7 @@ def deck(codes, vdd, temp):
         "xlower heldp heldn tap3 tap5 p2d d1l d1lb vl vdd vss comparator",
         "xdac d1h d1hb d1l d1lb vh vl p2 a ab b bb m vdd vss dac_logic",
         f"cwire_p2d p2d vss {P2D_WIRE}",
-        ".save p2 p2d",
+        ".save p2 p2d delay_out",
         "",
         ".control",
         f"foreach trim {' '.join(str(code) for code in codes)}",
@@ -62,18 +91,20 @@ def deck(codes, vdd, temp):
         "  * reset restores the header's temperature, so the deck's own is set again after it",
         f"  option temp={temp:g}",
         f"  tran 0.1n {2 * PERIOD:g}",
-        f"  meas tran p2_rise when v(p2)={vdd / 2:g} rise=2",
-        f"  meas tran p2_fall when v(p2)={vdd / 2:g} fall=2",
-        f"  meas tran p2d_rise when v(p2d)={vdd / 2:g} rise=2",
-        "  echo \"p2_rise_code$trim = $&p2_rise\"",
-        "  echo \"p2_fall_code$trim = $&p2_fall\"",
-        "  echo \"p2d_rise_code$trim = $&p2d_rise\"",
+        *[f"  meas tran {edge} when v({node})={vdd / 2:g} {which}" for edge, (node, which) in EDGES.items()],
+        *[f"  echo \"{edge}_code$trim = $&{edge}\"" for edge in EDGES],
         "  * reset clears ngspice's time account, so it is printed once for each code",
         "  rusage all",
         "end",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
+
+
+def finite(**values):
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ngspice.SimulationError(f"{name} has no usable time ({value!r})")
 
 
 def delay_pct(p2_rise, p2_fall, p2d_rise):
@@ -87,11 +118,37 @@ def delay_pct(p2_rise, p2_fall, p2d_rise):
     return 100 * delay / high
 
 
+def pin_pct(phase_rise, phase_fall, window_rise, window_fall):
+    """Window width on DELAY_OUT in percent of P2's high time on DELAY_OUT, P2 being shown first."""
+    finite(phase_rise=phase_rise, phase_fall=phase_fall, window_rise=window_rise, window_fall=window_fall)
+    high = phase_fall - phase_rise
+    width = window_fall - window_rise
+    if high <= 0:
+        raise ngspice.SimulationError(f"no P2 pulse on DELAY_OUT (rise {phase_rise}, fall {phase_fall})")
+    if not 0 < width < high:
+        raise ngspice.SimulationError(f"the window on DELAY_OUT is {width * 1e9:.3f} ns, outside P2's {high * 1e9:.3f} ns")
+    if window_rise <= phase_fall:
+        raise ngspice.SimulationError("the window on DELAY_OUT came before the P2 test state had ended")
+    return 100 * width / high
+
+
+def reading(edges):
+    """The internal delay, the pin's figure and the width error from one code's edge times."""
+    internal = delay_pct(edges["p2_rise"], edges["p2_fall"], edges["p2d_rise"])
+    pin = pin_pct(edges["phase_rise"], edges["phase_fall"], edges["window_rise"], edges["window_fall"])
+    error = (edges["window_fall"] - edges["window_rise"]) - (edges["p2d_rise"] - edges["p2_rise"])
+    return Reading(internal, pin, error * 1e9)
+
+
+def readings(log, codes):
+    """A Reading for each code; a missing, failed or absurd time raises."""
+    values = ngspice.measures(log, [f"{edge}_code{code}" for code in codes for edge in EDGES])
+    return {code: reading({edge: values[f"{edge}_code{code}"] for edge in EDGES}) for code in codes}
+
+
 def delays(log, codes):
-    """Delay in percent of the gain phase for each code; a missing, failed or absurd value raises."""
-    edges = ("p2_rise", "p2_fall", "p2d_rise")
-    values = ngspice.measures(log, [f"{edge}_code{code}" for code in codes for edge in edges])
-    return {code: delay_pct(*(values[f"{edge}_code{code}"] for edge in edges)) for code in codes}
+    """Internal delay in percent of the gain phase for each code."""
+    return {code: found.internal_pct for code, found in readings(log, codes).items()}
 
 
 def pick(table, target=TARGET_PCT):
@@ -104,29 +161,43 @@ def pick(table, target=TARGET_PCT):
     return min(CODES, key=lambda code: (abs(table[code] - target), code))
 
 
-def simulate(codes, vdd, temp, folder, name):
+def measure(codes, vdd, temp, folder, name):
     log = ngspice.run(deck(codes, vdd, temp), folder, name, minutes=10)
-    return delays(log, codes)
+    return readings(log, codes)
+
+
+def simulate(codes, vdd, temp, folder, name):
+    """Internal delay for each code, as the model's block simulations take it."""
+    return {code: found.internal_pct for code, found in measure(codes, vdd, temp, folder, name).items()}
+
+
+def search(folder, name="trim_search"):
+    """The tester's search at 1.8 V and 27 C on the pin. Returns the code and every code's Reading."""
+    table = measure(CODES, SEARCH_VDD, SEARCH_TEMP, folder, name)
+    return pick({code: found.pin_pct for code, found in table.items()}), table
 
 
 def main():
     corner = ngspice.corner()
     folder = ngspice.work_folder()
 
-    # SEARCH AT 1.8 V AND 27 C WITH THE CORNER'S PROCESS AND PASSIVES
-    search = simulate(CODES, SEARCH_VDD, SEARCH_TEMP, folder, "trim_search")
-    code = pick(search)
+    # SEARCH ON THE PIN AT 1.8 V AND 27 C
+    code, table = search(folder)
 
-    # CHOSEN AND UNTRIMMED CODES AT THE CORNER'S OWN SUPPLY AND TEMPERATURE
+    # CHOSEN AND UNTRIMMED CODES AT THE POINT
     point_codes = (code,) if code == UNTRIMMED else (code, UNTRIMMED)
-    point = simulate(point_codes, corner["vdd"], corner["temp"], folder, "trim_point")
+    point = measure(point_codes, corner["vdd"], corner["temp"], folder, "trim_point")
 
     print(f"search at {SEARCH_VDD:g} V and {SEARCH_TEMP:g} C, process {corner['process']}")
-    for searched in CODES:
-        print(f"  code {searched:2d}: {search[searched]:.2f} %")
-    print(f"delay_pct = {point[code]:.3f}")
+    for searched, found in table.items():
+        print(f"  code {searched:2d}: pin {found.pin_pct:.2f} %, internal {found.internal_pct:.2f} %, "
+              f"width error {found.window_error_ns:+.3f} ns")
+    print(f"search_window_error_ns = {max((found.window_error_ns for found in table.values()), key=abs):.4f}")
+    print(f"delay_pct = {point[code].internal_pct:.3f}")
+    print(f"pin_pct = {point[code].pin_pct:.3f}")
+    print(f"window_error_ns = {point[code].window_error_ns:.4f}")
     print(f"code = {code}")
-    print(f"untrimmed_pct = {point[UNTRIMMED]:.3f}")
+    print(f"untrimmed_pct = {point[UNTRIMMED].internal_pct:.3f}")
     return 0
 
 

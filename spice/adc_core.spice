@@ -1,10 +1,11 @@
 * Analog core: clocks, bias, references, six stages and the flash
 * Stages 2, 4 and 6 sample in P2 and amplify in P1; stages 3 and 5 the other way round.
 
-.subckt adc_core VINP VINN CLK TRIM0 TRIM1 TRIM2 TRIM3 IBIAS VREFP VREFN VCM
-+ D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F1 F2 F3 VDD VSS
+.subckt adc_core VINP VINN CLK TRIM0 TRIM1 TRIM2 TRIM3 TEST TEST_SELECT IBIAS VREFP VREFN VCM
++ D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F1 F2 F3 DELAY_OUT VDD VSS
 xclk CLK P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS clock_gen
 xdelay P2 P2D TRIM0 TRIM1 TRIM2 TRIM3 IBD VDD VSS delay_cell
+xpin P2 P2D TEST TEST_SELECT DELAY_OUT VDD VSS delay_out
 xbias IBIAS IB1 IB2 IB3 IB4 IB5 IB6 IBD VDD VSS bias
 xladder VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS ref_ladder
 

@@ -68,12 +68,18 @@ def test_a_not_a_number_raises():
         trim.pick(table)
 
 
-def log_with(shares, high_ns=48.0, rise_ns=11.0):
-    """A log as the deck writes it, with each code's delay given in percent."""
+def log_with(shares, high_ns=48.0, rise_ns=11.0, pin_shares=None, pin_high_ns=48.2, lag_ns=0.4):
+    """A log as the deck writes it, each code's delay given in percent, inside and on the pin."""
+    pin_shares = shares if pin_shares is None else pin_shares
+    second = rise_ns + 100.0
     lines = []
     for code, share in shares.items():
-        lines += [f"p2_rise_code{code} = {rise_ns * 1e-9:e}", f"p2_fall_code{code} = {(rise_ns + high_ns) * 1e-9:e}",
-                  f"p2d_rise_code{code} = {(rise_ns + high_ns * share / 100) * 1e-9:e}"]
+        times = {
+            "p2_rise": second, "p2_fall": second + high_ns, "p2d_rise": second + high_ns * share / 100,
+            "phase_rise": rise_ns + lag_ns, "phase_fall": rise_ns + lag_ns + pin_high_ns,
+            "window_rise": second + lag_ns, "window_fall": second + lag_ns + pin_high_ns * pin_shares[code] / 100,
+        }
+        lines += [f"{edge}_code{code} = {time * 1e-9:e}" for edge, time in times.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -83,17 +89,33 @@ def test_log_is_read_for_every_code():
     assert table == pytest.approx(shares, abs=1e-4)
 
 
+def test_log_gives_the_pin_figure_apart_from_the_internal_one():
+    shares = {code: 10.0 + code for code in trim.CODES}
+    pin = {code: 30.0 - code for code in trim.CODES}
+    found = trim.readings(log_with(shares, pin_shares=pin), trim.CODES)
+    assert {code: reading.pin_pct for code, reading in found.items()} == pytest.approx(pin, abs=1e-4)
+    assert {code: reading.internal_pct for code, reading in found.items()} == pytest.approx(shares, abs=1e-4)
+
+
 def test_log_missing_a_code_raises():
     shares = {code: 10.0 + code for code in trim.CODES if code != 7}
     with pytest.raises(ngspice.SimulationError):
         trim.delays(log_with(shares), trim.CODES)
 
 
+def test_log_missing_a_pin_edge_raises():
+    log = log_with({code: 10.0 + code for code in trim.CODES})
+    cut = "\n".join(line for line in log.split("\n") if not line.startswith("window_fall_code5 "))
+    with pytest.raises(ngspice.SimulationError):
+        trim.readings(cut, trim.CODES)
+
+
 def test_garbled_log_raises():
     log = log_with({code: 10.0 + code for code in trim.CODES})
-    garbled = "\n".join("p2d_rise_code4 = nan" if line.startswith("p2d_rise_code4 ") else line for line in log.split("\n"))
-    with pytest.raises(ngspice.SimulationError):
-        trim.delays(garbled, trim.CODES)
+    for edge in ("p2d_rise_code4", "phase_fall_code4"):
+        garbled = "\n".join(f"{edge} = nan" if line.startswith(edge + " ") else line for line in log.split("\n"))
+        with pytest.raises(ngspice.SimulationError):
+            trim.readings(garbled, trim.CODES)
 
 
 def test_delay_outside_the_gain_phase_raises():
@@ -106,3 +128,50 @@ def test_delay_outside_the_gain_phase_raises():
 def test_empty_log_raises():
     with pytest.raises(ngspice.SimulationError):
         trim.delays("", trim.CODES)
+
+
+# PIN FIGURE
+def test_pin_ratio_known_answer():
+    # P2 on the pin from 12.6 to 61.4 ns (48.8 ns), then a window of 8.784 ns: 18 %
+    assert trim.pin_pct(12.6e-9, 61.4e-9, 112.6e-9, 121.384e-9) == pytest.approx(18.0, abs=1e-9)
+    # divided by CLK's 50 ns instead, the same window would read 17.57 %
+    assert trim.pin_pct(12.6e-9, 62.6e-9, 112.6e-9, 121.384e-9) == pytest.approx(17.568, abs=1e-3)
+
+
+def test_pin_ratio_catches_a_factor_of_two():
+    assert trim.pin_pct(12.6e-9, 61.4e-9, 112.6e-9, 130.168e-9) == pytest.approx(36.0, abs=1e-9)
+
+
+def test_pin_edges_out_of_order_raise():
+    with pytest.raises(ngspice.SimulationError):
+        trim.pin_pct(61.4e-9, 12.6e-9, 112.6e-9, 121.384e-9)     # P2 falls before it rises
+    with pytest.raises(ngspice.SimulationError):
+        trim.pin_pct(12.6e-9, 61.4e-9, 121.384e-9, 112.6e-9)     # window falls before it rises
+    with pytest.raises(ngspice.SimulationError):
+        trim.pin_pct(112.6e-9, 161.4e-9, 12.6e-9, 21.384e-9)     # window read before the P2 state
+    with pytest.raises(ngspice.SimulationError):
+        trim.pin_pct(12.6e-9, 61.4e-9, 112.6e-9, 170.0e-9)       # window wider than P2
+    with pytest.raises(ngspice.SimulationError):
+        trim.pin_pct(12.6e-9, 61.4e-9, 112.6e-9, float("nan"))
+
+
+def test_window_error_known_answer_and_sign():
+    base = {"p2_rise": 112.3e-9, "p2_fall": 161.1e-9, "p2d_rise": 121.3e-9,
+            "phase_rise": 12.6e-9, "phase_fall": 61.4e-9}
+    wider = trim.reading(base | {"window_rise": 112.6e-9, "window_fall": 121.7e-9})
+    narrower = trim.reading(base | {"window_rise": 112.6e-9, "window_fall": 121.5e-9})
+    assert wider.window_error_ns == pytest.approx(0.1, abs=1e-6)
+    assert narrower.window_error_ns == pytest.approx(-0.1, abs=1e-6)
+    assert wider.internal_pct == pytest.approx(100 * 9.0 / 48.8, abs=1e-6)
+
+
+def test_search_picks_on_the_pin(monkeypatch, tmp_path):
+    # the internal figure would pick code 8 and the pin's picks code 10
+    def measure(codes, vdd, temp, folder, name):
+        assert (vdd, temp) == (trim.SEARCH_VDD, trim.SEARCH_TEMP)
+        return {code: trim.Reading(internal_pct=50.0 - 4 * code, pin_pct=58.0 - 4 * code, window_error_ns=0.05)
+                for code in codes}
+    monkeypatch.setattr(trim, "measure", measure)
+    code, table = trim.search(tmp_path)
+    assert code == 10
+    assert set(table) == set(trim.CODES)

@@ -18,6 +18,7 @@ the decisions and adds the overlapping codes.
  VINP/VINN ──> STAGE 1 (embedded S/H MDAC) ──> STAGE 2 ──> ... ──> STAGE 6 ──> 2-BIT FLASH
                  │ held output ──> SUB-ADC 1 (latched on P2D)     (stage_backend, five times)
  CLK ──> CLOCK_GEN ──> P1 P1E P2 P2E ──> DELAY_CELL (TRIM[3:0]) ──> P2D
+                                 P2, P2D ──> DELAY_OUT (TEST, TEST_SELECT) ──> DELAY_OUT pin
  IBIAS ──> BIAS        VREFP/VREFN ──> REF_LADDER ──> comparator thresholds
  15 decisions ──> STAGE_ALIGN + ERROR_CORRECT + ADC_DIGITAL (SystemVerilog) ──> DOUT[7:0], DVALID
 ```
@@ -54,7 +55,10 @@ wall time and 128 minutes of user CPU.
 | CLK | digital in | 10 MHz, 50 % duty; CLK high is the stage-1 gain phase |
 | RST_N | digital in | asynchronous reset of the logic, low active |
 | TRIM[3:0] | digital in | delay-cell bias trim, static, set once in production |
+| TEST | digital in | trim test mode, low in operation |
+| TEST_SELECT | digital in | in test mode, low shows the delayed-phase window on DELAY_OUT and high shows P2 |
 | DOUT[7:0], DVALID | digital out | offset binary code, registered on the rising CLK edge, 4 cycles of latency |
+| DELAY_OUT | digital out | the window or P2 in test mode, held low otherwise; drives 1 pF |
 
 ## Timing
 
@@ -74,12 +78,12 @@ captures D1, D2, D4 and D6 on the rising edge of CLK and D3, D5 and the flash on
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ota1, ota2, bias, mdac1, mdac2, boot_switch, dac_logic, comparator, ref_ladder, delay_cell, clock_gen |
+| xschem/ | leaf cells: ota1, ota2, bias, mdac1, mdac2, boot_switch, dac_logic, comparator, ref_ladder, delay_cell, delay_out, clock_gen |
 | spice/ | hand-written levels above the leaves: stage1, stage_backend (with stage 6's dummy load), flash2, adc_core, and adc_logic, which runs the logic in ngspice through d_cosim on Icarus |
 | rtl/, tb/ | the logic, and the co-simulation wrapper that writes the output codes |
 | layout/ | the Magic script that draws ota1 and the assembled stage 1 |
 | benches/ | ngspice decks of the specification's benches, and the crossing corners |
-| oroval/ | the record and trim benches, the sine fit, the residue and coupling readers and the ngspice runner |
+| oroval/ | the record and trim benches, the trim spread, the sine fit, the residue and coupling readers and the ngspice runner |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, the notes on design failures, and the layout picture with its script |
 | tests/ | the tests of the Python code, its cases, and the planted faults |

@@ -19,6 +19,7 @@ and a 2-bit flash follow, and the logic aligns the decisions and adds the overla
  VINP/VINN ──> STAGE 1 (embedded S/H MDAC) ──> STAGE 2 ──> ... ──> STAGE 6 ──> 2-BIT FLASH
                  │ held output ──> SUB-ADC 1 (latched on P2D)     (stage_backend, five times)
  CLK ──> CLOCK_GEN ──> P1 P1E P2 P2E ──> DELAY_CELL (TRIM[3:0]) ──> P2D
+                                 P2, P2D ──> DELAY_OUT (TEST, TEST_SELECT) ──> DELAY_OUT pin
  IBIAS ──> BIAS        VREFP/VREFN ──> REF_LADDER ──> comparator thresholds
  15 decisions ──> STAGE_ALIGN + ERROR_CORRECT + ADC_DIGITAL (SystemVerilog) ──> DOUT[7:0], DVALID
 ```
@@ -29,6 +30,7 @@ and a 2-bit flash follow, and the logic aligns the decisions and adds the overla
 | stage_backend | ota2, mdac2 (C1 = C2 = 100 fF a side), two comparators and the DAC logic, used for stages 2 to 6 |
 | flash2 | three comparators on the ladder taps at -Vref/2, 0 and +Vref/2 |
 | clock_gen, delay_cell | non-overlapping phases for every stage, and P2D from P2 with a 4-bit bias trim |
+| delay_out | the trim test mode, which brings the delayed-phase window or P2 to the DELAY_OUT pin |
 | bias, ref_ladder | mirrors of IBIAS for the OTAs and the delay cell, and a res_high_po string for the thresholds |
 | logic | stage_align, error_correct and adc_digital in SystemVerilog, placed and routed on sky130hd |
 
@@ -43,7 +45,10 @@ and a 2-bit flash follow, and the logic aligns the decisions and adds the overla
 | CLK | digital in | 10 MHz, 50 % duty; CLK high is the stage-1 gain phase |
 | RST_N | digital in | asynchronous reset of the logic, low active |
 | TRIM[3:0] | digital in | delay-cell bias trim, static, set once in production |
+| TEST | digital in | trim test mode, low in operation |
+| TEST_SELECT | digital in | in test mode, low shows the delayed-phase window on DELAY_OUT and high shows P2 |
 | DOUT[7:0], DVALID | digital out | offset binary code, registered on the rising CLK edge, 4 cycles of latency |
+| DELAY_OUT | digital out | the window or P2 in test mode, held low otherwise; drives 1 pF |
 
 ## Timing
 
@@ -70,15 +75,41 @@ were all captured after the release.
 
 ## Trim procedure
 
-The delayed phase is trimmed once, at 1.8 V and 27 C, by TRIM[3:0]:
+The delayed phase is trimmed once in production by TRIM[3:0], at 1.8 V and 27 C with the 10 MHz
+clock running. A test mode brings the delayed phase to the DELAY_OUT pin, where the tester times it
+with the pin loaded by 1 pF.
 
-1. Run the part at 10 MS/s and measure the time from P2 rising to P2D rising for each code, as a
-   share of the P2 high time (the delay_trim bench does this in simulation).
-2. Pick the code nearest 18 %. The delay falls as the code rises.
-3. Keep that code at every supply and temperature.
+| TEST | TEST_SELECT | DELAY_OUT |
+|---|---|---|
+| low | either | held low |
+| high | low | the window, high from P2 rising to P2D rising (6 to 12 ns in every period) |
+| high | high | P2 (48 ns in every period) |
 
-oroval/trim.py is the procedure as the benches run it, and it prints the untrimmed spread beside the
-result.
+1. Set TEST and TEST_SELECT high and measure the high time of DELAY_OUT, which is P2's own high time.
+2. Set TEST_SELECT low and, for each TRIM code, measure the width of the window on DELAY_OUT.
+3. Divide each window by P2's high time from step 1 and keep the code nearest 18 %. The window
+   narrows as the code rises.
+4. Set TEST low. The code is kept at every supply and temperature.
+
+We divide by P2's high time rather than by half the CLK period (50 ns), because the latter moves
+the target by about two thirds of a trim step.
+
+Both edges of each pulse pass through the same gates and output buffer, so the 1 pF load delays the
+pulse but hardly changes its width. The pin's window must be within 0.25 ns of the internal P2 to P2D
+at every corner and at every supply and temperature point. With TEST low, the test gates add 1.6 fF
+to P2D (the charge drawn by a 0 to 1.8 V ramp on P2D, tt schematic).
+
+oroval/trim.py runs this procedure in simulation as the delay_trim bench. At each supply and
+temperature point it then prints the internal delayed phase at the chosen code (delay_pct), the
+pin's figure (pin_pct), the width difference between the pin and the internal window
+(window_error_ns) and the untrimmed delay (code 8). `make check` prints the least and greatest
+delayed phase of each process corner, trimmed and untrimmed.
+
+The reduced trim deck drives the delay cell from clock_gen with 1 pF MIM loads on the phases and the
+stage-1 comparators and DAC logic on P2D. To show that these stand-ins are close enough, the
+transistor record measures P2 to P2D inside adc_core at its own code and prints it beside the trim
+deck's figure at the same code, corner, supply and temperature. The two must agree within 1 % of
+the gain phase.
 
 ## Results
 
