@@ -100,7 +100,8 @@ def delay_measures(vdd, periods):
     """P2's edges and P2D's rise inside adc_core, each in its own period near the end of the record."""
     lines = []
     for back in DELAY_PERIODS:
-        after = f"td={(periods - back) * PERIOD:g}"
+        # CLK falls as each period starts, so the search starts a quarter period in, inside P1.
+        after = f"td={(periods - back + 0.25) * PERIOD:g}"
         lines += [f"meas tran core_p2_rise_{back} when v(xcore.p2)={vdd / 2:g} rise=1 {after}",
                   f"meas tran core_p2_fall_{back} when v(xcore.p2)={vdd / 2:g} fall=1 {after}",
                   f"meas tran core_p2d_rise_{back} when v(xcore.p2d)={vdd / 2:g} rise=1 {after}"]

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from oroval import record
+from oroval import ngspice, record
 
 
 def test_power_counts_every_source_at_its_own_voltage():
@@ -58,3 +58,41 @@ def test_model_on_the_record_input_is_an_8_bit_converter():
     assert record.model_sndr_db(noisy, 100, 49) == pytest.approx(ideal, abs=1e-9)
     worse = replace(model.Parameters(), s1_gain=2.1, s1_dac_step=0.63)
     assert record.model_sndr_db(worse, 100, 49) < ideal - 1
+
+
+def core_log(delays_ns, high_ns=48.8, lead_ns=0.2):
+    """The record's P2 and P2D measures, one period a value of DELAY_PERIODS, with P2 rising just after CLK."""
+    lines = []
+    for back, delay in zip(record.DELAY_PERIODS, delays_ns):
+        rise = (112 - back + 0.5) * 100 + lead_ns
+        lines += [f"core_p2_rise_{back} = {rise * 1e-9:.9e}", f"core_p2_fall_{back} = {(rise + high_ns) * 1e-9:.9e}",
+                  f"core_p2d_rise_{back} = {(rise + delay) * 1e-9:.9e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_core_delay_is_the_mean_share_of_the_gain_phase():
+    # 8.784, 8.54 and 9.028 ns of a 48.8 ns gain phase: 18 % on average
+    assert record.core_delay_pct(core_log([8.784, 8.54, 9.028])) == pytest.approx(18.0, abs=1e-6)
+
+
+def test_core_delay_search_starts_inside_p1():
+    # each search starts a quarter period after CLK falls, ahead of the P2 that it reads
+    lines = record.delay_measures(1.8, 112)
+    starts = sorted({float(re.search(r"td=(\S+)", line)[1]) for line in lines})
+    assert starts == pytest.approx([10.825e-6, 10.925e-6, 11.025e-6])
+    assert all("=0.9 " in line for line in lines)
+
+
+def test_core_delay_rejects_a_swapped_edge():
+    log = core_log([8.784, 8.784, 8.784]).replace("core_p2d_rise_3", "core_p2d_was_3")
+    log += f"core_p2d_rise_3 = {((112 - 3 + 0.5) * 100 - 5) * 1e-9:.9e}\n"
+    with pytest.raises(ngspice.SimulationError):
+        record.core_delay_pct(log)
+
+
+def test_core_delay_missing_or_garbled_fails():
+    log = core_log([8.784, 8.784, 8.784])
+    with pytest.raises(ngspice.SimulationError):
+        record.core_delay_pct(log.replace("core_p2_fall_2", "core_p2_fell_2"))
+    with pytest.raises(ngspice.SimulationError):
+        record.core_delay_pct(re.sub(r"core_p2d_rise_4 = \S+", "core_p2d_rise_4 = failed", log))
