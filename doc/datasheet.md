@@ -116,14 +116,28 @@ We ran `signoff sim signoff/adc.toml delay_trim` once at each corner on the sche
 | ff_hot | 6 | 17.43 to 20.14 % | 15.00 to 17.43 % | 17.58 to 20.22 % | +0.045 to +0.080 ns |
 
 At 1.8 V and 27 C the pin reads 0.10 to 0.13 % of the gain phase above the internal figure for every
-code, against trim steps of 1 to 2 %, so the pick is the same as on the internal figure at each corner.
+code, against trim steps of 1 to 1.5 % near the target, and it picks the same code as the internal figure
+at each corner.
 Untrimmed, ss at -40 C and 1.62 V reaches 25.02 %, just outside the window.
 
 The reduced trim deck drives the delay cell from clock_gen with 1 pF MIM loads on the phases and the
 stage-1 comparators and DAC logic on P2D. To show that these stand-ins are close enough, the
 transistor record measures P2 to P2D inside adc_core at its own code and prints it beside the trim
 deck's figure at the same code, corner, supply and temperature. The two must agree within 1 % of
-the gain phase.
+the gain phase. The record reads P2 to P2D in three periods near its end and prints their mean.
+
+| Corner | Code | P2 to P2D in adc_core | Trim deck | Difference |
+|---|---|---|---|---|
+| tt | 8 | 18.55 % | 18.14 % | +0.42 % |
+| ss_cold | 11 | 21.30 % | 20.96 % | +0.34 % |
+| ff_hot | 6 | 19.43 % | 19.06 % | +0.37 % |
+
+These come from one `signoff sim signoff/adc.toml adc_record` at each corner, with stage 1 and ota1
+extracted and every other block schematic. The core runs 0.3 to 0.4 % later than the trim deck at
+every corner, and at ss_cold, the slowest point of the delayed-phase row, it reads 21.30 % against
+the window's 25 %. The reduced deck therefore stands. The same record runs took 21.3, 23.9 and
+22.6 CPU minutes at tt, ss_cold and ff_hot on a shared machine, and delay_trim took 115 to 148 CPU
+seconds a point.
 
 ## Results
 
@@ -276,6 +290,8 @@ The CPU time of every bench of that CI run is in the README. The whole .ci/run t
 54 seconds on 8 cores.
 
 - The model's hold settling has no slewing, and `make record-short-delay` has not been run.
+- The model's block simulations still find their own trim code by bisecting the internal P2 to P2D,
+  not on the pin. At 1.8 V and 27 C both give codes 8, 11 and 6 at tt, ss_cold and ff_hot.
 - When stages 2, 4 and 6 latch together, their kick moves the back-end thresholds to about
   ±103 mV and the flash's to ±266 mV, against ±150 and ±300 mV. Both lie inside the redundancy, and
   the model uses the measured values.
