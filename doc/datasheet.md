@@ -290,8 +290,9 @@ The CPU time of every bench of that CI run is in the README. The whole .ci/run t
 54 seconds on 8 cores.
 
 - The model's hold settling has no slewing, and `make record-short-delay` has not been run.
-- The model's block simulations still find their own trim code by bisecting the internal P2 to P2D,
-  not on the pin. At 1.8 V and 27 C both give codes 8, 11 and 6 at tt, ss_cold and ff_hot.
+- adc_model's block simulations still find their own trim code by bisecting the internal P2 to P2D,
+  not on the pin. In the delay_trim runs above, the internal figure and the pin pick the same code
+  at each corner, but the bisection was not rerun. The record hands its pin code to the model.
 - When stages 2, 4 and 6 latch together, their kick moves the back-end thresholds to about
   ±103 mV and the flash's to ±266 mV, against ±150 and ±300 mV. Both lie inside the redundancy, and
   the model uses the measured values.
