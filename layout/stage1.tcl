@@ -669,7 +669,7 @@ proc ota1_input_row {} {
     }
 
     # VCN diode, source on a VSS track to the right strap
-    transistor XMBND nfet_01v8 [expr {$xc + 13.0}] $row 1 1.5 1 top
+    transistor XMBND nfet_01v8 [expr {$xc + 13.0}] $row 1 0.6 1 top
     strip XMBND 0 $ota1(inn_track) 1
     hwire m2 $ota1(inn_track) [expr {[column XMBND 0] - 0.16}] $ota1(W) 0.3
     via 1 $ota1(right_strap) $ota1(inn_track)
@@ -689,11 +689,11 @@ proc ota1_pmos_row {} {
 
     # top sources
     set pitch 0.79
-    transistor XMPSP_a pfet_01v8 [expr {$xc - 12.5 * $pitch}] $row 8 0.5 1 top
-    transistor XMPSN_b pfet_01v8 [expr {$xc + 12.5 * $pitch}] $row 8 0.5 1 top
+    transistor XMPSP_a pfet_01v8 [expr {$xc - 12.5 * $pitch}] $row 7.8 0.5 1 top
+    transistor XMPSN_b pfet_01v8 [expr {$xc + 12.5 * $pitch}] $row 7.8 0.5 1 top
     for {set i 0} {$i < 12} {incr i} {
         set device [expr {$i % 2 ? "XMPSP" : "XMPSN"}]
-        transistor ${device}_$i pfet_01v8 [expr {$xc + (-11 + 2 * $i) * $pitch}] $row 8 0.5 2 top
+        transistor ${device}_$i pfet_01v8 [expr {$xc + (-11 + 2 * $i) * $pitch}] $row 7.8 0.5 2 top
     }
     set middle [expr {$row + 4.0}]
     for {set k -13} {$k <= 13} {incr k} {
@@ -764,7 +764,7 @@ proc ota1_pmos_row {} {
     ota1_bus $ota1(bias_xbn) XMBP3C 0 XMBP3 1
     ota1_bus $ota1(fold_vcn) XMNCP 2 XMBP3C 1
 
-    transistor XMBPD pfet_01v8 14.5 $row 1 0.5 1 top
+    transistor XMBPD pfet_01v8 14.5 $row 1.5 0.5 1 top
     strip XMBPD 0 $ota1(bias_vdd) 1
     strip XMBPD 1 $ota1(bias_vcp) 1
     ota1_gate_diode XMBPD 0 1

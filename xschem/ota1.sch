@@ -94,7 +94,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 580 240 0 0 {name=l39 lab=IB}
 C {lab_pin.sym} 620 240 0 0 {name=l40 lab=VSS}
 T {tail unit, eight copies of the bias diode} 660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPSP L=0.5 W=104 nf=13 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPSP L=0.5 W=101.4 nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 620 450 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 620 510 0 0 {name=l42 lab=FP}
 C {lab_pin.sym} 580 480 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 620 480 0 0 {name=l44 lab=VDD}
-T {top source, 13 fingers of the PMOS unit, so that the sinks balance with the control node at VBN although the tail sits near triode} 660 520 0 0 0.2 0.2 {}
+T {top source, 13 fingers of 7.8 um, so that the sinks balance with the control node at VBN with the tail near triode and the sinks 70 mV above Vdsat} 660 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 720 0 0 {name=MPCP L=0.5 W=28.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,7 +148,7 @@ C {lab_pin.sym} 620 1710 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 580 1680 0 0 {name=l63 lab=VCMFB}
 C {lab_pin.sym} 620 1680 0 0 {name=l64 lab=VSS}
 T {CMFB-controlled sink unit} 660 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPSN L=0.5 W=104 nf=13 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPSN L=0.5 W=101.4 nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l66 lab=FN}
 C {lab_pin.sym} 1180 0 0 0 {name=l67 lab=VBP}
 C {lab_pin.sym} 1220 0 0 0 {name=l68 lab=VDD}
-T {top source, 13 fingers of the PMOS unit, so that the sinks balance with the control node at VBN although the tail sits near triode} 1260 40 0 0 0.2 0.2 {}
+T {top source, 13 fingers of 7.8 um, so that the sinks balance with the control node at VBN with the tail near triode and the sinks 70 mV above Vdsat} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MPCN L=0.5 W=28.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1820 510 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1780 480 0 0 {name=l107 lab=IB}
 C {lab_pin.sym} 1820 480 0 0 {name=l108 lab=VSS}
 T {current for the PMOS cascode bias} 1860 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MBPD L=0.5 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MBPD L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 1820 690 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 1820 750 0 0 {name=l110 lab=VCP}
 C {lab_pin.sym} 1780 720 0 0 {name=l111 lab=VCP}
 C {lab_pin.sym} 1820 720 0 0 {name=l112 lab=VDD}
-T {small W/L diode leaves the top source about 0.2 V} 1860 760 0 0 0.2 0.2 {}
+T {diode sized so that the top source and the PMOS cascode share the headroom above 1.16 V at 1.62 V} 1860 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 960 0 0 {name=MBP3 L=0.5 W=16.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1820 1230 0 0 {name=l118 lab=VCN}
 C {lab_pin.sym} 1780 1200 0 0 {name=l119 lab=VCP}
 C {lab_pin.sym} 1820 1200 0 0 {name=l120 lab=VDD}
 T {cascode at the density of MPCP} 1860 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1440 0 0 {name=MBND L=1.5 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1440 0 0 {name=MBND L=0.6 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1820 1410 0 0 {name=l121 lab=VCN}
 C {lab_pin.sym} 1820 1470 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1780 1440 0 0 {name=l123 lab=VCN}
 C {lab_pin.sym} 1820 1440 0 0 {name=l124 lab=VSS}
-T {small W/L diode leaves the sinks about 0.2 V} 1860 1480 0 0 0.2 0.2 {}
+T {diode sized so that the sinks and the NMOS cascode share the headroom below 0.44 V} 1860 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1680 0 0 {name=MSN L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
