@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
 by hand at the worst corner. A second review of the plan added two more cases (rows 11 and 12). The
 first cut of the whole converter was then reviewed from its netlists, benches and waveforms (rows 13
-to 17), and the plan as changed for that cut was reviewed once more (rows 18 to 22).
+to 17), and the plan as changed for that cut was reviewed once more (rows 18 to 22). A review of
+the built converter added the rows from 23 on.
 Each row below gives the failing case, how serious it was, what we changed, and the test or run
 that now covers it. Where a part is not built yet, the rule is written into its description and
 the row stands in ``signoff/pending``.
@@ -170,3 +171,35 @@ the row stands in ``signoff/pending``.
      - ``sndr_db`` is the median of 200 seeded draws, as the locked row says, with the 1st percentile
        and the lowest printed beside it under their own names.
      - ``adc_model`` at every corner and at the slow-hot point, which prints all three.
+   * - 23
+     - ota1 was never driven to the edges of its swing. The sub-ADC's 60 mV threshold budget takes
+       the residue to ±0.72 V (0.44 V on one output at 1.62 V), where the NMOS cascode's bias leaves
+       the sinks at 0.3 V and no bench went beyond ±0.58 V.
+     - major
+     - ``stage1_gain`` drives stage 1 (boot switches, mdac1, ota1 and its bias, stage 2 as load)
+       through residues of ±0.1, ±0.6 and ±0.72 V with the DAC selected from the bench, and with the
+       input common mode at VCM and 0.1 V either way. It prints the gain at each level against the
+       gain at ±0.1 V and the least Vds above Vdsat of every device class of ota1. At ±0.72 V the
+       NMOS cascode was 113 mV into triode at the slow-hot point. The VCN diode is now 1/0.6, the
+       VCP diode 1.5/0.5 and the top-source fingers 7.8 um, which leaves both cascodes 43 to 49 mV
+       there at 4.5 dB of open-loop gain. The tail (22 mV, set by the input common mode) keeps the
+       margin rows open.
+     - ``stage1_gain`` at every corner and at the slow-hot point: rows ``stage1_gain_06``,
+       ``stage1_gain_072``, ``ota1_swing_margin`` and their slow-hot rows.
+   * - 24
+     - ``stage1_settle`` measured one step of 440 mV from a DC input, with trim code 8 at every
+       corner and the decisions never checked.
+     - minor
+     - Four measured conversions, each after a sample at the opposite extreme: inputs of ±0.16 V,
+       just beyond the thresholds, and ±0.6 V. P2D runs at the code nearest 25 % at each corner, and
+       a wrong decision forces a failing figure. Each residue is compared with its own value at the
+       end of a 250 ns gain phase.
+     - ``stage1_settle`` at every corner and at the slow-hot point, in ``signoff/adc.toml`` and
+       ``signoff/stage1.toml``.
+   * - 25
+     - At ss_cold the residue settled to 0.30 mV against 0.012 mV at tt, cause unknown.
+     - minor
+     - The error arises inside one gain phase, after the DAC step only. A tail of about 7 ns that
+       carries about 5 % of the step follows a 10 mV common-mode excursion from the DAC edge. It
+       leaves 0.32 mV against the 1.2 mV limit and is not mended.
+     - ``stage1_settle`` at ss_cold.
