@@ -99,13 +99,13 @@ run's block simulations gave at the same corner. The corners are tt (1.8 V, 27 C
 | Model against the record, noise and mismatch off | adc_record | model and transistors | at most 2 dB | 0.50 dB | 0.71 dB | 0.59 dB | |
 | Model SNDR, median of 200 parts | adc_model | model | at least 46 dB (stretch 48 dB) | 48.99 dB | 49.05 dB | 48.89 dB | 48.99 dB |
 | Model SNDR, 1st percentile and lowest part | adc_model | model | printed | 48.78, 48.74 dB | 48.82, 48.77 dB | 48.65, 48.61 dB | 48.80, 48.74 dB |
-| Residue settling, largest step | stage1_settle | extracted stage 1 | at most 1.2 mV | 0.012 mV | 0.30 mV | 0.015 mV | 0.003 mV |
+| Residue settling, largest steps, P2D near 25 % | stage1_settle | extracted stage 1, new cascode bias | at most 1.2 mV | 0.012 mV | 0.376 mV | 0.014 mV | 0.023 mV |
 | Delayed phase after trim, 1.62 to 1.98 V and -40 to 105 C | delay_trim | transistors | 12 to 25 % | within the window at every point (codes 8, 11, 6) | | | |
 | Stage-1 sub-ADC threshold error, 3 sigma of 30 samples | subadc_threshold | transistors, stage 1 extracted, mismatch | within 60 mV | upper -31.5 to +32.7 mV, lower -32.8 to +33.6 mV | | | |
-| ota1 open-loop gain, gain-phase network | ota1_loop | extracted ota1 | at least 60 dB | 69.2 dB | 68.3 dB | 68.7 dB | 65.7 dB |
-| ota1 phase margin, gain phase | ota1_loop | extracted ota1 | at least 60 deg | 93.7 | 97.4 | 89.3 | 106.0 |
-| ota1 phase margin, hold | ota1_loop | extracted ota1 | at least 45 deg | 84.5 | 69.2 | 82.7 | |
-| ota1 CM margin, worst network | ota1_loop | extracted ota1 | at least 45 deg | 64.3 | 62.4 | 65.8 | |
+| ota1 open-loop gain, gain-phase network | ota1_loop | extracted ota1, new cascode bias | at least 60 dB | 64.9 dB | 64.4 dB | 64.0 dB | 62.7 dB |
+| ota1 phase margin, gain phase | ota1_loop | extracted ota1, new cascode bias | at least 60 deg | 93.3 | 98.7 | 89.1 | 105.9 |
+| ota1 phase margin, hold | ota1_loop | extracted ota1, new cascode bias | at least 45 deg | 84.4 | 70.0 | 82.6 | 81.3 |
+| ota1 CM margin, worst network | ota1_loop | extracted ota1, new cascode bias | at least 45 deg | 63.7 | 62.1 | 64.8 | 63.3 |
 | ota2 phase margin with stage 6's load | ota2_loop | schematic | at least 60 deg | 80.9 | 79.6 | 79.8 | |
 | ota2 CM margin, worst network | ota2_loop | schematic | at least 45 deg | 66.7 | 65.3 | 68.4 | |
 | Logic against the model's codes | logic_bench | RTL | 0 failures, at least 1,000 vectors | 0 of 2,176 | | | |
@@ -117,10 +117,45 @@ the three planted faults of adc.toml (a bias label, a short mdac2 feedback capac
 model SNDR in a separate run, and a misaligned stage-4 delay line) and the layout fault of
 stage1.toml were each caught.
 
+The rows marked "new cascode bias" come from later runs, after ota1's cascode bias was changed as
+the section on stage 1 at the edges of its swing describes: `signoff run` on signoff/ota1.toml and signoff/stage1.toml, both
+SIGNOFF PASS, and `signoff sim` on signoff/adc.toml for the slow-hot point. The reworked
+stage1_settle measures four steps at the trim code nearest 25 %, so its figures are not comparable
+with the earlier 0.012 to 0.30 mV. The record, the model, the trim and the threshold rows were not
+rerun with the new bias.
+
 The record trims the part first, as in production, and keeps that code at the corner. Its SNDR comes
 from transient devices, which are silent in ngspice, so it holds quantisation, distortion and
 settling but no thermal noise. The model's noise is an estimate from .noise, because ngspice has no
 periodic noise analysis.
+
+## Stage 1 at the edges of its swing
+
+The sub-ADC's 60 mV threshold budget takes stage 1's residue to ±0.72 V, so one output of ota1
+reaches 0.44 V and the other 1.16 V. stage1_gain drives the boot switches, mdac1 and ota1 with its
+bias, with stage 2 as the load and the DAC selected from the bench, through residues of ±0.1, ±0.6
+and ±0.72 V at both decisions, with the input common mode at VCM and 0.1 V either way. It prints
+the gain at each level against the gain at ±0.1 V, and the least Vds above Vdsat of every device
+class of ota1, read from replica devices that copy the node voltages of the extracted ota1.
+
+We moved the cascode bias of ota1 so that the sinks and the top sources give up headroom to the
+cascodes: the VCN diode is now W/L = 1/0.6, the VCP diode 1.5/0.5, and the top sources' fingers
+7.8 um wide, which keeps the output common mode where it was. Figures from `signoff sim` on
+signoff/adc.toml, ota1 extracted, input common mode at VCM:
+
+| Figure | Limit (own row) | tt | ss_cold | ff_hot | slow-hot |
+|---|---|---|---|---|---|
+| Gain at ±0.6 V against ±0.1 V, worse polarity | at most 0.1 % | 0.058 % | 0.229 % | 0.041 % | 0.170 % |
+| Gain at ±0.72 V against ±0.1 V, worse polarity | at most 0.3 % | 0.116 % | 0.220 % | 0.082 % | 0.255 % |
+| Least Vds above Vdsat at ±0.72 V, any device | at least 50 mV (ss_cold and slow-hot) | 48 mV | 22 mV | 41 mV | 24 mV |
+
+The gain figures move by up to 0.04 % between runs whose netlists differ only in how the replicas
+are written, through the time steps. The least margin is the tail's, which the input common mode
+sets, except at ff_hot, where the sinks keep 41 mV. Of the cascodes and sources, the PMOS cascode
+keeps 43 mV and the NMOS cascode 49 mV at the slow-hot point, where the NMOS cascode was 113 mV into
+triode before. The gain rows at ±0.6 V and the margin rows stand in signoff/pending, and the
+failure notes on ota1's swing margins and on stage 1's gain at the edges give the attempts and what
+is still unexplained.
 
 ## The model
 
@@ -236,8 +271,9 @@ The CPU time of every bench of that CI run is in the README. The whole .ci/run t
   the model uses the measured values.
 - The noise of the sampling networks reads about 14 % below kT/C in .noise with the kit's
   transistor noise model.
-- At ss_cold the residue settling error is 0.30 mV against about 0.01 mV elsewhere, and the held
-  output carries about 0.5 % of the previous residue there. The cause is not found.
+- At ss_cold the residue settling error after a DAC step is 0.38 mV against about 0.01 mV elsewhere.
+  It comes from a tail of about 7 ns that follows a 10 mV common-mode excursion at the DAC edge, and
+  is not mended.
 - The extracted comparator takes 1.34 ns from CK to VALID at 10 mV, against a plan of 1 ns.
 - ota2 keeps standard-threshold CMFB switches, which have a dead zone at ss, 1.62 V, -40 C. No row
   of the back-end stages failed.

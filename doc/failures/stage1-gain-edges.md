@@ -14,12 +14,12 @@ on ota1's swing margins, gave:
 
 | Figure | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|
-| Gain at +-0.6 V against +-0.1 V, worse polarity | TT06 | 0.229 % | FF06 | 0.170 % |
-| Gain at +-0.72 V against +-0.1 V, worse polarity | TT072 | 0.220 % | FF072 | 0.255 % |
+| Gain at +-0.6 V against +-0.1 V, worse polarity | 0.058 % | 0.229 % | 0.041 % | 0.170 % |
+| Gain at +-0.72 V against +-0.1 V, worse polarity | 0.116 % | 0.220 % | 0.082 % | 0.255 % |
 
 The ota1 of the first cut gave 0.219 % and 0.113 % at +-0.6 V at ss_cold and at the slow-hot
 point. Two runs whose netlists differed only in how the replica devices were written gave figures
-up to 0.01 % apart, through the time steps, which is the resolution of these figures. The slopes
+up to 0.04 % apart, through the time steps, which is the resolution of these figures. The slopes
 between neighbouring inputs at D = +1, from the earlier of those runs, show two separate effects:
 
 | Slope | tt | ss_cold | ff_hot | slow-hot | slow-hot, first cut |
