@@ -11,6 +11,9 @@
 .include build/xschem/ota1.spice
 .include spice/stage_backend.spice
 .param vdd=1.8 vcm_in=0.8
+* The gain is read to hundredths of a percent from residues 0.2 V apart. At the project's reltol of
+* 1e-4 these scattered by 0.1 to 0.3 mV from run to run, so this deck tightens it.
+.options reltol=1e-5
 
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 pwl(0 0 200n {vdd})

@@ -43,11 +43,12 @@ The CI run of commit ad865de took these CPU times, one ngspice thread each:
 The three configurations run side by side, and the whole of .ci/run took 23 minutes 54 seconds of
 wall time and 128 minutes of user CPU.
 
-Two benches changed after that run. In `signoff sim` runs on signoff/adc.toml, the reworked
-stage1_settle took 214 s at tt (first-cut ota1), and 170 s at ss_cold and 143 s at the slow-hot
-point (new cascode bias). The new stage1_gain took 121, 128, 113 and 114 s at tt, ss_cold, ff_hot
-and the slow-hot point. `signoff sim` also runs the slow-hot rows at the corner it is given, so a
-run at tt or ff_hot simulates a second point at 105 C.
+Two benches changed after that run. With the new cascode bias of ota1, the reworked stage1_settle
+took 128, 138 and 120 s at tt, ss_cold and ff_hot in `signoff run` on signoff/stage1.toml, and
+143 s at the slow-hot point in `signoff sim` on signoff/adc.toml. In `signoff sim` runs, the new
+stage1_gain took 317, 277, 287 and 232 s at tt, ss_cold, ff_hot and the slow-hot point at its own
+reltol of 1e-5 (113 to 128 s at 1e-4). `signoff sim` also runs the slow-hot rows at the corner
+it is given, so a run at tt or ff_hot simulates a second point at 105 C.
 
 ## Ports
 

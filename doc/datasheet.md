@@ -145,17 +145,16 @@ signoff/adc.toml, ota1 extracted, input common mode at VCM:
 
 | Figure | Limit (own row) | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|---|
-| Gain at ±0.6 V against ±0.1 V, worse polarity | at most 0.1 % | 0.058 % | 0.229 % | 0.041 % | 0.170 % |
-| Gain at ±0.72 V against ±0.1 V, worse polarity | at most 0.3 % | 0.116 % | 0.220 % | 0.082 % | 0.255 % |
+| Gain at ±0.6 V against ±0.1 V, worse polarity | at most 0.1 % | 0.062 % | 0.185 % | 0.005 % | 0.185 % |
+| Gain at ±0.72 V against ±0.1 V, worse polarity | at most 0.3 % | 0.137 % | 0.193 % | 0.094 % | 0.267 % |
 | Least Vds above Vdsat at ±0.72 V, any device | at least 50 mV (ss_cold and slow-hot) | 48 mV | 22 mV | 41 mV | 24 mV |
 
-The gain figures move by up to 0.04 % between runs whose netlists differ only in how the replicas
-are written, through the time steps. The least margin is the tail's, which the input common mode
-sets, except at ff_hot, where the sinks keep 41 mV. Of the cascodes and sources, the PMOS cascode
-keeps 43 mV and the NMOS cascode 49 mV at the slow-hot point, where the NMOS cascode was 113 mV into
-triode before. The gain rows at ±0.6 V and the margin rows stand in signoff/pending, and the
-failure notes on ota1's swing margins and on stage 1's gain at the edges give the attempts and what
-is still unexplained.
+The deck runs at reltol 1e-5, and its gain figures then repeat within 0.04 %. The least margin is
+the tail's, which the input common mode sets, except at ff_hot, where the sinks keep 41 mV. Of the
+cascodes and sources, the PMOS cascode keeps 43 mV and the NMOS cascode 49 mV at the slow-hot
+point, where the NMOS cascode was 113 mV into triode before. The gain rows at ±0.6 V and the
+margin rows stand in signoff/pending, and the failure notes on ota1's swing margins and on
+stage 1's gain at the edges give the attempts and what is still unexplained.
 
 ## The model
 

@@ -15,6 +15,6 @@ The comparisons in the bench's `if` lines carried the same hazard.
 
 ## Fix
 
-Every comparison in the control sections of stage1_settle and stage1_gain uses ngspice's word
-operators (`gt`, `ne`), and the decisions are read as voltages at the end of the phase and turned
-into bits there. The bench prints D1H and D1L as bits for each measured conversion.
+No control line of stage1_settle or stage1_gain holds `>` or `<`. The comparisons use ngspice's
+word operators (`gt`, `ne`), and the decisions are read as voltages at the end of the phase and
+turned into bits there. The bench prints D1H and D1L as bits for each measured conversion.

@@ -14,24 +14,31 @@ on ota1's swing margins, gave:
 
 | Figure | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|
-| Gain at +-0.6 V against +-0.1 V, worse polarity | 0.058 % | 0.229 % | 0.041 % | 0.170 % |
-| Gain at +-0.72 V against +-0.1 V, worse polarity | 0.116 % | 0.220 % | 0.082 % | 0.255 % |
+| Gain at +-0.6 V against +-0.1 V, worse polarity | 0.062 % | 0.185 % | 0.005 % | 0.185 % |
+| Gain at +-0.72 V against +-0.1 V, worse polarity | 0.137 % | 0.193 % | 0.094 % | 0.267 % |
 
-The ota1 of the first cut gave 0.219 % and 0.113 % at +-0.6 V at ss_cold and at the slow-hot
-point. Two runs whose netlists differed only in how the replica devices were written gave figures
-up to 0.04 % apart, through the time steps, which is the resolution of these figures. The slopes
-between neighbouring inputs at D = +1, from the earlier of those runs, show two separate effects:
+Both polarities agree to 0.004 % at +-0.6 V. The slopes between neighbouring inputs at D = +1 show
+two separate effects:
 
-| Slope | tt | ss_cold | ff_hot | slow-hot | slow-hot, first cut |
-|---|---|---|---|---|---|
-| 0.25 to 0.35 V of input (residue -0.1 to +0.1 V) | 1.9945 | 1.9945 | 1.9952 | 1.9929 | 1.9939 |
-| 0.35 to 0.6 V | 1.9959 | 1.9997 | 1.9960 | 1.9972 | 1.9962 |
-| 0.6 to 0.66 V (residue 0.6 to 0.72 V) | 1.9976 | 1.9941 | 1.9949 | 1.9957 | 1.9816 |
+| Slope | ss_cold | slow-hot | slow-hot, first-cut ota1 |
+|---|---|---|---|
+| 0.25 to 0.35 V of input (residue -0.1 to +0.1 V) | 1.9947 | 1.9928 | 1.9939 |
+| 0.35 to 0.6 V | 1.9992 | 1.9971 | 1.9962 |
+| 0.6 to 0.66 V (residue 0.6 to 0.72 V) | 1.9966 | 1.9953 | 1.9816 |
 
 The last line is ota1's compression once a cascode leaves saturation. It was 0.6 % at the slow-hot
-point in the first cut, and the new cascode bias removed it. The middle line is the failure: at
-ss_cold the stage has 0.26 % more gain between 0.1 and 0.6 V of residue than around zero, which
-alone takes the +-0.6 V figure over its row.
+point with the first-cut ota1, and the new cascode bias removed it. The middle line is the failure:
+the stage has about 0.22 % more gain between 0.1 and 0.6 V of residue than around zero, which alone
+takes the +-0.6 V figure over its row.
+
+## What the figure can resolve
+
+The first runs used the project's reltol of 1e-4. The same deck then gave 0.229 % at ss_cold, and
+0.248 % at ss_cold and 0.445 % at the slow-hot point with twenty warm-up conversions in place of
+ten, with the two polarities up to 0.26 % apart. The residues scattered by 0.1 to 0.3 mV between
+runs, which is 0.1 % or more of the 0.2 V between the reference pair. The deck now sets reltol to
+1e-5, at about twice the CPU time, and two runs whose netlists differ only in how the replica
+devices are written then agree within 0.04 %.
 
 ## Cause
 
@@ -39,11 +46,11 @@ Not found. A static error of ota1 would lower the gain as the residue grows, not
 output common mode still moves by 1 to 2 mV from one conversion to the next after the ten warm-up
 conversions, and stage1_settle shows that a common-mode excursion turns into a differential error
 while the outputs are apart. A common mode that drifts across the conversions of one decision is
-therefore the first candidate. No run with more warm-up conversions or with the common mode settled
-first has been made.
+the first candidate, but twenty warm-up conversions did not remove the excess at reltol 1e-4.
 
 ## Fix
 
 None yet. The rows stage1_gain_06 and stage1_gain_06_slow_hot stand in signoff/pending with their
-figures. The next runs are stage1_gain with twice the warm-up, and with the conversions of each
-decision in the reverse order, which would show whether their order moves the figure.
+figures. The next runs are stage1_gain at reltol 1e-5 with the conversions of each decision in the
+reverse order, and with the reference pair taken at D = 0, which would show whether the order of
+the conversions or the DAC step moves the figure.
