@@ -959,39 +959,39 @@ proc draw_boot_switch {} {
 
     # NMOS ROW
     set ybot 1.4
-    foreach {name x w nf} {MON 1.5 0.84 1 MBOT 2.7 1 1 MOFF 3.9 1 1 MPROT 5.1 1 1 MIN 6.3 1 1
-            MS 7.8 3 2 MS1 9.3 2 1} {
-        transistor $name nfet_01v8 $x $ybot $w 0.15 $nf top
+    foreach {name x w l} {MON 1.5 0.84 0.15 MOFF 2.7 1.5 0.15 MPROT 3.9 3 0.15 MIN 6.3 3 0.15
+            MS1 9.3 2 0.15 MBOT 10.65 2 0.15 MDN 12.2 0.42 1} {
+        transistor $name nfet_01v8 $x $ybot $w $l 1 top
     }
+    transistor MS nfet_01v8 7.8 $ybot 3 0.15 2 top
 
     # PMOS ROW
     # These bodies sit on TOP, so the row has a well of its own, tapped to TOP and kept 1.3 um
-    # inside the cell edges to stay clear of any neighbouring well.
+    # inside the left cell edge to stay clear of any neighbouring well.
     set ytop 11.5
     transistor MTOP pfet_01v8 6.3 [expr {$ytop - 1}] 1 0.15 1 bottom
     transistor MPASS pfet_01v8 7.6 [expr {$ytop - 2}] 2 0.15 1 bottom
-    transistor MHOLD pfet_01v8 8.9 [expr {$ytop - 0.42}] 0.42 0.3 1 bottom
-    rect nwell 5.7 9.0 9.8 12.5
+    transistor MHOLD pfet_01v8 8.9 [expr {$ytop - 1}] 1 0.15 1 bottom
+    transistor MVDD pfet_01v8 10.2 [expr {$ytop - 1}] 1 0.15 1 bottom
+    transistor MDP pfet_01v8 11.8 [expr {$ytop - 0.42}] 0.42 1 1 bottom
+    rect nwell 5.7 9.0 12.9 12.5
     tap n 7.0 9.6 12.05 1
     strip MPASS 0 12.05
     strip MHOLD 0 12.05
 
     # TRACKS
     foreach {net y} {VOUT1 5.10 VOUT 5.52 VIN 5.94 BOT 6.36 CKB 6.78 CK 7.20 GATE 7.62 NPASS 8.04
-            TOP 8.46 VDDTIE 8.88} {
+            TOP 8.46 VDDTIE 8.88 BOTG 9.30} {
         track $net $y
     }
 
     # CLOCKED DEVICES
     riser MON 0 NPASS
-    strap MON 1 MBOT 0
-    riser MBOT 0 BOT
-    strip MBOT 1 1.0
+    riser MON 1 BOT
     strip MOFF 0 1.0
     strap MOFF 1 MPROT 0
     riser MPROT 1 GATE
     gate MON CK
-    gate MBOT CKB
     gate MOFF CKB
 
     # The protection device holds its gate at VDD through a metal2 tie to the top rail.
@@ -1000,6 +1000,17 @@ proc draw_boot_switch {} {
     reach VDDTIE 5.5
     via 1 5.5 13.3 h v
     rect m2 5.37 8.72 5.63 13.46
+
+    # DELAYED BOTTOM-PLATE PHASE
+    riser MBOT 0 BOT
+    strip MBOT 1 1.0
+    gate MBOT BOTG
+    riser MDN 0 BOTG
+    strip MDN 1 1.0
+    gate MDN CK
+    riser MDP 0 BOTG
+    strip MDP 1 [expr {$height - 1.0}]
+    gate MDP CK
 
     # SWITCHES
     riser MIN 0 BOT
@@ -1020,9 +1031,12 @@ proc draw_boot_switch {} {
     riser MPASS 0 TOP
     riser MPASS 1 GATE
     riser MHOLD 1 NPASS
+    strip MVDD 0 [expr {$height - 1.0}]
+    riser MVDD 1 NPASS
     gate MTOP GATE
     gate MPASS NPASS
     gate MHOLD GATE
+    gate MVDD CK
 
     # BOOTSTRAP CAPACITOR
     # Rotated so that the generator's bottom-plate strip lies along the lower edge. The
