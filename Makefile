@@ -8,7 +8,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE1_LEAVES := boot_switch mdac1 ota1 comparator dac_logic
 
 .PHONY: all setup netlist rtl layout test record signoff check crossings record-accuracy layout-png \
-	model-curves record-short-delay power-blocks clean
+	model-curves record-short-delay record-subsampling power-blocks clean
 
 all: setup netlist rtl layout
 
@@ -111,6 +111,20 @@ record-short-delay: all
 	sed -e 's/^name = "adc"/name = "short_delay"/' -e 's/oroval.record"/oroval.record --trim-code 15"/' \
 		signoff/adc.toml > build/short_delay.toml
 	signoff sim build/short_delay.toml adc_record --corner tt
+
+# The transistor record with its input in the third Nyquist zone, fitted at its 4.9 MHz alias, at each
+# corner beside the model, then stage 1's residue against the ideal one of the same sine. Set
+# SUBSAMPLING_CORNERS to run fewer.
+SUBSAMPLING_FREQUENCY ?= 14.9e6
+SUBSAMPLING_CORNERS ?= tt ss_cold ff_hot
+
+record-subsampling: all
+	sed -e 's/^name = "adc"/name = "subsampling"/' \
+		-e 's/oroval.record"/oroval.record --frequency $(SUBSAMPLING_FREQUENCY)"/' signoff/adc.toml > build/subsampling.toml
+	@for corner in $(SUBSAMPLING_CORNERS); do \
+		signoff sim build/subsampling.toml adc_record --corner $$corner || exit 1; \
+		$(PYTHON) -m oroval.sampling build/signoff/subsampling.sim.adc_record/spec/adc_record/$$corner/residue.txt \
+			--frequency $(SUBSAMPLING_FREQUENCY) || exit 1; done
 
 # Supply power of each block at tt, from 20 conversions with current probes in a copy of adc_core
 power-blocks: all

@@ -94,7 +94,29 @@ def model_sndr_db(parameters, conversions, cycles):
     """The model on the record's input, with its thermal noise off and no mismatch draw."""
     x, slope, _ = model.sine(conversions, cycles, LEVEL_DBFS,
                              phase=2 * math.pi * cycles / conversions * (0.5 - SAMPLING_LEAD / PERIOD))
-    return sinefit.sndr_db(model.convert(x, slope, model.thermal_noise(parameters)).code, cycles)
+    codes = model.convert(x, slope, model.thermal_noise(parameters)).code
+    return sinefit.sndr_db(codes, alias_cycles(cycles, conversions))
+
+
+# INPUT ABOVE NYQUIST
+def input_cycles(frequency, conversions):
+    """Whole input cycles in the record for a frequency in Hz, which must be coherent with it."""
+    cycles = frequency * conversions * PERIOD
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > 1e-6 * cycles:
+        raise ValueError(f"{frequency:g} Hz is not a whole number of cycles in {conversions} conversions")
+    if math.gcd(whole, conversions) != 1:
+        raise ValueError(f"{whole} cycles share a factor with {conversions} conversions, so codes repeat")
+    return whole
+
+
+def alias_cycles(cycles, conversions):
+    """Cycles of the alias that the samples hold, folded into the first Nyquist zone."""
+    folded = cycles % conversions
+    folded = min(folded, conversions - folded)
+    if folded == 0 or 2 * folded == conversions:
+        raise ValueError(f"{cycles} cycles in {conversions} conversions alias to DC or Nyquist")
+    return folded
 
 
 def main(argv=None):
@@ -103,7 +125,11 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles in the record, coprime to conversions")
     parser.add_argument("--reference", action="store_true", help="reltol = 1e-4 without bypass, to judge the record's own options")
     parser.add_argument("--trim-code", type=int, choices=trim.CODES, help="this code in place of the trim search")
+    parser.add_argument("--frequency", type=float,
+                        help="input frequency in Hz in place of --cycles, in any Nyquist zone; the fit is made at its alias")
     args = parser.parse_args(argv)
+    cycles = args.cycles if args.frequency is None else input_cycles(args.frequency, args.conversions)
+    fit_cycles = alias_cycles(cycles, args.conversions)
 
     corner = ngspice.corner()
     folder = ngspice.work_folder()
@@ -124,18 +150,18 @@ def main(argv=None):
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     options, xtrtol = (REFERENCE_OPTIONS, REFERENCE_XTRTOL) if args.reference else (OPTIONS, XTRTOL)
-    log = ngspice.run(deck(corner["vdd"], args.conversions, args.cycles, trim_code=code, options=options,
+    log = ngspice.run(deck(corner["vdd"], args.conversions, cycles, trim_code=code, options=options,
                            xtrtol=xtrtol), folder, "adc_record", minutes=85)
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
     rows = sinefit.read_codes(folder / "codes.txt")
-    report = sinefit.record_figures(rows, args.conversions, args.cycles, PERIOD, RAMP)
+    report = sinefit.record_figures(rows, args.conversions, fit_cycles, PERIOD, RAMP)
     currents = ngspice.measures(log, ["ivdd", "irefp", "irefn", "icm"])
 
     # The model's own block simulations, at the record's corner and trim code
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     parameters, _ = adc_model.block_parameters(folder, corner, trim_code=code)
     model_cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / 60
-    model_sndr = model_sndr_db(parameters, args.conversions, args.cycles)
+    model_sndr = model_sndr_db(parameters, args.conversions, cycles)
     print(f"max_error_lsb = {report['max_error_lsb']:.4g}")
     print(f"sndr_db = {report['sndr_db']:.4g}")
     print(f"startup_conversions = {report['startup_conversions']}")

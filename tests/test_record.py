@@ -58,3 +58,43 @@ def test_model_on_the_record_input_is_an_8_bit_converter():
     assert record.model_sndr_db(noisy, 100, 49) == pytest.approx(ideal, abs=1e-9)
     worse = replace(model.Parameters(), s1_gain=2.1, s1_dac_step=0.63)
     assert record.model_sndr_db(worse, 100, 49) < ideal - 1
+
+
+# INPUT ABOVE NYQUIST
+@pytest.mark.parametrize("cycles, alias", [(149, 49), (151, 49), (49, 49), (51, 49), (251, 49), (13, 13)])
+def test_alias_folds_into_the_first_zone(cycles, alias):
+    assert record.alias_cycles(cycles, 100) == alias
+
+
+@pytest.mark.parametrize("cycles", [100, 200, 50, 150])
+def test_alias_at_dc_or_nyquist_fails(cycles):
+    with pytest.raises(ValueError):
+        record.alias_cycles(cycles, 100)
+
+
+def test_frequency_gives_whole_coherent_cycles():
+    assert record.input_cycles(14.9e6, 100) == 149
+    assert record.input_cycles(4.9e6, 100) == 49
+
+
+@pytest.mark.parametrize("frequency", [14.95e6, 15e6, 0.0, float("nan")])
+def test_frequency_off_the_grid_or_sharing_a_factor_fails(frequency):
+    with pytest.raises(ValueError):
+        record.input_cycles(frequency, 100)
+
+
+def test_stimulus_drives_the_true_frequency_above_nyquist():
+    lines, _ = record.stimulus(1.8, conversions=100, cycles=149, spare=25, trim_code=8)
+    positive = next(line for line in lines if line.startswith("vinp "))
+    assert float(re.search(r"sin\(\S+ \S+ (\S+)\)", positive)[1]) == pytest.approx(14.9e6)
+
+
+def test_model_above_nyquist_is_fitted_at_its_alias():
+    from oroval import model
+
+    # An ideal part gives the same codes for 14.9 MHz as for its 4.9 MHz alias, apart from the phase
+    # of the sampling lead, so both land close to the 8-bit figure.
+    base = record.model_sndr_db(model.Parameters(), 100, 49)
+    high = record.model_sndr_db(model.Parameters(), 100, 149)
+    assert 48.5 < high < 51.5
+    assert high == pytest.approx(base, abs=1.5)
