@@ -45,8 +45,8 @@ xs1 vinp vinn o1p o1n d1h d1hb d1l d1lb vrefp vrefn vcm tap3 tap5 ib1 p1 p1b p1e
 xs2 o1p o1n o2p o2n d2h d2hb d2l d2lb vrefp vrefn vcm tap3 tap5 ib2 p2 p2b p2e p2eb p1 p1b vdd vss stage_backend
 
 .save v(vdd) v(clk) v(p1) v(p1b) v(p2) v(vinp) v(vinn) v(xs1.tpp) v(xs1.tpn) v(xs1.t1p) v(xs1.t1n)
-.save v(xs1.xbootp.gate) v(xs1.xbootp.top) v(xs1.xbootp.bot) v(xs1.xbootp.npass) v(xs1.xbootp.mid)
-.save v(xs1.xbootn.gate) v(xs1.xbootn.top) v(xs1.xbootn.bot) v(xs1.xbootn.npass) v(xs1.xbootn.mid)
+.save v(xs1.xbootp.gate) v(xs1.xbootp.top) v(xs1.xbootp.bot) v(xs1.xbootp.npass) v(xs1.xbootp.mid) v(xs1.xbootp.botg)
+.save v(xs1.xbootn.gate) v(xs1.xbootn.top) v(xs1.xbootn.bot) v(xs1.xbootn.npass) v(xs1.xbootn.mid) v(xs1.xbootn.botg)
 .csparam p2_edge={0.5*vdd}
 .csparam p2_start={0.1*vdd}
 .tran 100p 530n uic
@@ -55,10 +55,7 @@ xs2 o1p o1n o2p o2n d2h d2hb d2l d2lb vrefp vrefn vcm tap3 tap5 ib2 p2 p2b p2e p
 run
 
 * NODES OF EACH SIDE
-* Two full periods after the supply ramp, with both edges of P1 twice. The rating is the kit's
-* range for its 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET
-* and 1.8V PMOS FET, operating voltages where the SPICE models are valid): 1.95 V from gate to
-* source, gate to drain and drain to source, and at most 0.1 V forward from a PMOS source to its well.
+* Two full periods after the supply ramp, with both edges of P1 twice
 let t_from = 305n
 let t_to = 520n
 define worst(a, b) (a + b + abs(a - b)) / 2
@@ -74,6 +71,7 @@ let top_p = v(xs1.xbootp.top)
 let bot_p = v(xs1.xbootp.bot)
 let npass_p = v(xs1.xbootp.npass)
 let mid_p = v(xs1.xbootp.mid)
+let botg_p = v(xs1.xbootp.botg)
 let vin_n = v(vinn)
 let vout_n = v(xs1.tpn)
 let vout1_n = v(xs1.t1n)
@@ -82,9 +80,12 @@ let top_n = v(xs1.xbootn.top)
 let bot_n = v(xs1.xbootn.bot)
 let npass_n = v(xs1.xbootn.npass)
 let mid_n = v(xs1.xbootn.mid)
+let botg_n = v(xs1.xbootn.botg)
 
 * STRESS OF EVERY DEVICE
-* The larger of the two sides at each instant
+* The rating is the kit's range for its 1.8 V devices (SkyWater SKY130 PDK documentation, Device
+* Details, 1.8V NMOS FET and 1.8V PMOS FET, operating voltages where the SPICE models are valid):
+* 1.95 V from gate to source, gate to drain and drain to source. Each figure is the larger side.
 let ms_vgs = worst(abs(gate_p - vout_p), abs(gate_n - vout_n))
 let ms_vgd = worst(abs(gate_p - vin_p), abs(gate_n - vin_n))
 let ms_vds = worst(abs(vin_p - vout_p), abs(vin_n - vout_n))
@@ -97,8 +98,8 @@ let min_vgs = worst(abs(gate_p - vin_p), abs(gate_n - vin_n))
 let min_vgd = worst(abs(gate_p - bot_p), abs(gate_n - bot_n))
 let min_vds = worst(abs(bot_p - vin_p), abs(bot_n - vin_n))
 
-let mbot_vgs = worst(abs(ckb - 0), abs(ckb - 0))
-let mbot_vgd = worst(abs(ckb - bot_p), abs(ckb - bot_n))
+let mbot_vgs = worst(abs(botg_p - 0), abs(botg_n - 0))
+let mbot_vgd = worst(abs(botg_p - bot_p), abs(botg_n - bot_n))
 let mbot_vds = worst(abs(bot_p - 0), abs(bot_n - 0))
 
 let mtop_vgs = worst(abs(gate_p - vdd), abs(gate_n - vdd))
@@ -125,13 +126,56 @@ let moff_vgs = worst(abs(ckb - 0), abs(ckb - 0))
 let moff_vgd = worst(abs(ckb - mid_p), abs(ckb - mid_n))
 let moff_vds = worst(abs(mid_p - 0), abs(mid_n - 0))
 
-let stress = worst(worst(worst(ms_vgs, ms_vgd), worst(ms_vds, ms1_vgs)), worst(ms1_vgd, ms1_vds))
-let stress = worst(stress, worst(worst(min_vgs, min_vgd), worst(min_vds, mbot_vgs)))
-let stress = worst(stress, worst(worst(mbot_vgd, mbot_vds), worst(mtop_vgs, mtop_vgd)))
-let stress = worst(stress, worst(worst(mtop_vds, mpass_vgs), worst(mpass_vgd, mpass_vds)))
-let stress = worst(stress, worst(worst(mhold_vgs, mhold_vgd), worst(mhold_vds, mon_vgs)))
-let stress = worst(stress, worst(worst(mon_vgd, mon_vds), worst(mprot_vgs, mprot_vgd)))
-let stress = worst(stress, worst(worst(mprot_vds, moff_vgs), worst(moff_vgd, moff_vds)))
+let mvdd_vgs = worst(abs(ck - vdd), abs(ck - vdd))
+let mvdd_vgd = worst(abs(ck - npass_p), abs(ck - npass_n))
+let mvdd_vds = worst(abs(npass_p - vdd), abs(npass_n - vdd))
+
+let mdp_vgs = worst(abs(ck - vdd), abs(ck - vdd))
+let mdp_vgd = worst(abs(ck - botg_p), abs(ck - botg_n))
+let mdp_vds = worst(abs(botg_p - vdd), abs(botg_n - vdd))
+
+let mdn_vgs = worst(abs(ck - 0), abs(ck - 0))
+let mdn_vgd = worst(abs(ck - botg_p), abs(ck - botg_n))
+let mdn_vds = worst(abs(botg_p - 0), abs(botg_n - 0))
+let stress = ms_vgs
+let stress = worst(stress, ms_vgd)
+let stress = worst(stress, ms_vds)
+let stress = worst(stress, ms1_vgs)
+let stress = worst(stress, ms1_vgd)
+let stress = worst(stress, ms1_vds)
+let stress = worst(stress, min_vgs)
+let stress = worst(stress, min_vgd)
+let stress = worst(stress, min_vds)
+let stress = worst(stress, mbot_vgs)
+let stress = worst(stress, mbot_vgd)
+let stress = worst(stress, mbot_vds)
+let stress = worst(stress, mtop_vgs)
+let stress = worst(stress, mtop_vgd)
+let stress = worst(stress, mtop_vds)
+let stress = worst(stress, mpass_vgs)
+let stress = worst(stress, mpass_vgd)
+let stress = worst(stress, mpass_vds)
+let stress = worst(stress, mhold_vgs)
+let stress = worst(stress, mhold_vgd)
+let stress = worst(stress, mhold_vds)
+let stress = worst(stress, mon_vgs)
+let stress = worst(stress, mon_vgd)
+let stress = worst(stress, mon_vds)
+let stress = worst(stress, mprot_vgs)
+let stress = worst(stress, mprot_vgd)
+let stress = worst(stress, mprot_vds)
+let stress = worst(stress, moff_vgs)
+let stress = worst(stress, moff_vgd)
+let stress = worst(stress, moff_vds)
+let stress = worst(stress, mvdd_vgs)
+let stress = worst(stress, mvdd_vgd)
+let stress = worst(stress, mvdd_vds)
+let stress = worst(stress, mdp_vgs)
+let stress = worst(stress, mdp_vgd)
+let stress = worst(stress, mdp_vds)
+let stress = worst(stress, mdn_vgs)
+let stress = worst(stress, mdn_vgd)
+let stress = worst(stress, mdn_vds)
 meas tran ms_vgs_v max ms_vgs from=$&t_from to=$&t_to
 meas tran ms_vgd_v max ms_vgd from=$&t_from to=$&t_to
 meas tran ms_vds_v max ms_vds from=$&t_from to=$&t_to
@@ -162,14 +206,25 @@ meas tran mprot_vds_v max mprot_vds from=$&t_from to=$&t_to
 meas tran moff_vgs_v max moff_vgs from=$&t_from to=$&t_to
 meas tran moff_vgd_v max moff_vgd from=$&t_from to=$&t_to
 meas tran moff_vds_v max moff_vds from=$&t_from to=$&t_to
+meas tran mvdd_vgs_v max mvdd_vgs from=$&t_from to=$&t_to
+meas tran mvdd_vgd_v max mvdd_vgd from=$&t_from to=$&t_to
+meas tran mvdd_vds_v max mvdd_vds from=$&t_from to=$&t_to
+meas tran mdp_vgs_v max mdp_vgs from=$&t_from to=$&t_to
+meas tran mdp_vgd_v max mdp_vgd from=$&t_from to=$&t_to
+meas tran mdp_vds_v max mdp_vds from=$&t_from to=$&t_to
+meas tran mdn_vgs_v max mdn_vgs from=$&t_from to=$&t_to
+meas tran mdn_vgd_v max mdn_vgd from=$&t_from to=$&t_to
+meas tran mdn_vds_v max mdn_vds from=$&t_from to=$&t_to
 meas tran stress_v max stress from=$&t_from to=$&t_to
 print ms_vgs_v ms_vgd_v ms_vds_v ms1_vgs_v ms1_vgd_v ms1_vds_v min_vgs_v min_vgd_v min_vds_v
 print mbot_vgs_v mbot_vgd_v mbot_vds_v mtop_vgs_v mtop_vgd_v mtop_vds_v mpass_vgs_v mpass_vgd_v mpass_vds_v
 print mhold_vgs_v mhold_vgd_v mhold_vds_v mon_vgs_v mon_vgd_v mon_vds_v mprot_vgs_v mprot_vgd_v mprot_vds_v
-print moff_vgs_v moff_vgd_v moff_vds_v stress_v
+print moff_vgs_v moff_vgd_v moff_vds_v mvdd_vgs_v mvdd_vgd_v mvdd_vds_v mdp_vgs_v mdp_vgd_v mdp_vds_v
+print mdn_vgs_v mdn_vgd_v mdn_vds_v stress_v
 
 * WELL AND SUBSTRATE
-* MTOP, MPASS and MHOLD sit in one well on TOP, so a source or drain above TOP forward-biases it.
+* Every PMOS of the switch sits in one well on TOP, so a source or drain above TOP forward-biases
+* it. The kit allows 0.1 V of forward bias.
 let well_p = worst(worst(vdd - top_p, gate_p - top_p), npass_p - top_p)
 let well_n = worst(worst(vdd - top_n, gate_n - top_n), npass_n - top_n)
 let well = worst(well_p, well_n)

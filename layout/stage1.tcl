@@ -960,7 +960,7 @@ proc draw_boot_switch {} {
     # NMOS ROW
     set ybot 1.4
     foreach {name x w l} {MON 1.5 0.84 0.15 MOFF 2.7 1.5 0.15 MPROT 3.9 3 0.15 MIN 6.3 3 0.15
-            MS1 9.3 2 0.15 MBOT 10.65 2 0.15 MDN 12.2 0.42 1} {
+            MS1 9.3 2 0.15 MBOT 10.65 3 0.5 MDN 12.2 0.42 0.5} {
         transistor $name nfet_01v8 $x $ybot $w $l 1 top
     }
     transistor MS nfet_01v8 7.8 $ybot 3 0.15 2 top
@@ -973,7 +973,7 @@ proc draw_boot_switch {} {
     transistor MPASS pfet_01v8 7.6 [expr {$ytop - 2}] 2 0.15 1 bottom
     transistor MHOLD pfet_01v8 8.9 [expr {$ytop - 1}] 1 0.15 1 bottom
     transistor MVDD pfet_01v8 10.2 [expr {$ytop - 1}] 1 0.15 1 bottom
-    transistor MDP pfet_01v8 11.8 [expr {$ytop - 0.42}] 0.42 1 1 bottom
+    transistor MDP pfet_01v8 11.8 [expr {$ytop - 0.42}] 0.42 0.5 1 bottom
     rect nwell 5.7 9.0 12.9 12.5
     tap n 7.0 9.6 12.05 1
     strip MPASS 0 12.05
@@ -1046,10 +1046,10 @@ proc draw_boot_switch {} {
     capacitor CB 9.85 $cx 7.0 90
 
     # Bottom plate down onto the BOT riser of MBOT, between the capacitor and the generator's
-    # plate contact.
+    # plate contact, with the riser run down to meet it.
     set xbot [column MBOT 0]
     rect via2 [expr {$xbot - 0.14}] 1.95 [expr {$xbot + 0.14}] 2.23
-    rect m2 [expr {$xbot - 0.14}] 1.9 [expr {$xbot + 0.14}] 2.28
+    rect m2 [expr {$xbot - 0.14}] 1.9 [expr {$xbot + 0.14}] [device MBOT centre]
 
     # Top plate out on metal4 to a metal3 landing 1.34 um clear of the capacitor.
     rect m4 0.4 8.7 [expr {$cx - 4.5}] 9.3

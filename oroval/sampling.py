@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import record, residue
+from . import record, residue, sinefit
 
 VREF = 0.6                 # V, VREFP - VREFN
 LSB = residue.LSB
@@ -44,7 +44,8 @@ def conversions(path, count):
     time, clk, values = residue.read(path)
     ends, at_ends = residue.gain_phase_ends(time, clk, values)
     level = (np.max(clk) + np.min(clk)) / 2
-    rises = time[np.flatnonzero((clk[:-1] <= level) & (clk[1:] > level)) + 1]
+    below = np.flatnonzero((clk[:-1] <= level) & (clk[1:] > level))
+    rises = time[below] + (level - clk[below]) / (clk[below + 1] - clk[below]) * (time[below + 1] - time[below])
     if ends.size < count:
         raise ValueError(f"{path}: {ends.size} gain phases, {count} needed")
     ends, at_ends = ends[-count:], at_ends[-count:]
@@ -52,6 +53,15 @@ def conversions(path, count):
     if np.any(np.isnan(starts)) or np.any(ends - starts > record.PERIOD):
         raise ValueError(f"{path}: a gain phase has no rising CLK edge in the period before it")
     return starts, at_ends
+
+
+def ideal_sndr_db(starts, frequency, lead, fit_cycles):
+    """An ideal 8-bit quantiser on the same sine at the same instants. Over 100 conversions its SNDR
+    moves by up to about 1 dB with where the samples fall on the code grid, which changes with the
+    input frequency and the instant, so a record is judged against this figure."""
+    x = sampled_input(starts, frequency, lead)
+    codes = np.clip(np.floor((x + record.FULL_SCALE / 2) / LSB), 0, 255)
+    return sinefit.sndr_db(codes, fit_cycles)
 
 
 def loss_db(rms_lsb):
@@ -66,7 +76,7 @@ def main(argv=None):
     parser.add_argument("--conversions", type=int, default=100)
     args = parser.parse_args(argv)
 
-    record.alias_cycles(record.input_cycles(args.frequency, args.conversions), args.conversions)
+    fit_cycles = record.alias_cycles(record.input_cycles(args.frequency, args.conversions), args.conversions)
     starts, values = conversions(args.residue, args.conversions)
     found = fit(starts, values, args.frequency)
     print(f"sampling_lead_ns = {found['lead'] * 1e9:.3f}")
@@ -74,6 +84,7 @@ def main(argv=None):
     print(f"sampling_error_lsb = {found['rms'] / 2 / LSB:.4f}")
     print(f"sampling_error_max_lsb = {np.max(np.abs(found['error'])) / 2 / LSB:.4f}")
     print(f"sampling_loss_db = {loss_db(found['rms'] / 2 / LSB):.3f}")
+    print(f"ideal_sndr_db = {ideal_sndr_db(starts, args.frequency, found['lead'], fit_cycles):.4g}")
     return 0
 
 

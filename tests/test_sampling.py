@@ -10,7 +10,8 @@ FREQUENCY = 14.9e6
 def write_record(path, lead=0.7e-9, error_mv=None, sign=1.0, count=100, step=0.5e-9):
     """A record's residue table: CLK rises at 50 ns + n periods, and the residue of each conversion is
     held from its rising edge to the next, with its decision as an ideal sub-ADC takes it."""
-    time = np.arange(0, (count + 2) * PERIOD, step)
+    # Points sit half a step either side of each edge, where the crossing is read.
+    time = np.arange(0, (count + 2) * PERIOD, step) + step / 2
     phase = (time % PERIOD) / PERIOD
     clk = np.where((phase >= 0.5), 1.8, 0.0)
     rises = PERIOD / 2 + PERIOD * np.arange(count + 2)
@@ -77,3 +78,17 @@ def test_main_prints_every_figure(tmp_path, capsys):
     printed = capsys.readouterr().out
     for name in ("sampling_lead_ns", "residue_gain", "sampling_error_lsb", "sampling_error_max_lsb", "sampling_loss_db"):
         assert f"{name} = " in printed
+
+
+def test_ideal_quantiser_is_an_8_bit_converter():
+    starts = PERIOD / 2 + PERIOD * np.arange(100)
+    value = sampling.ideal_sndr_db(starts, 4.9e6, 0.7e-9, 49)
+    assert 48.5 < value < 51.5
+    # the same instants at the alias in the third zone hold the same codes but for the lead's phase
+    assert sampling.ideal_sndr_db(starts, 14.9e6, 0.0, 49) == pytest.approx(sampling.ideal_sndr_db(starts, 4.9e6, 0.0, 49))
+
+
+def test_ideal_quantiser_refuses_a_fit_above_nyquist():
+    starts = PERIOD / 2 + PERIOD * np.arange(100)
+    with pytest.raises(ValueError):
+        sampling.ideal_sndr_db(starts, 14.9e6, 0.7e-9, 149)

@@ -31,7 +31,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=GATE}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VIN}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {lifts the cap bottom to VIN while on} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBOT L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBOT L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -115,7 +115,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l40 lab=GATE}
 C {lab_pin.sym} 20 430 0 0 {name=l41 lab=VOUT1}
 C {lab_pin.sym} 20 400 0 0 {name=l42 lab=VSS}
 T {C1 switch on the same boosted gate. C1 floats in the hold, so its channel charge reaches the held output, and W = 2 keeps that under 0.7 %} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MDN L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MDN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -125,7 +125,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l44 lab=CK}
 C {lab_pin.sym} 320 430 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 320 400 0 0 {name=l46 lab=VSS}
 T {delayed copy of CKB for MBOT, slow on purpose} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MDP L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MDP L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

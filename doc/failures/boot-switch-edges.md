@@ -35,7 +35,7 @@ There were two faults, one on each edge.
 
 ## Attempts
 
-Each attempt below was run on the schematic with the same deck.
+The attempts were run with the same deck, on the schematic except where the extracted stage 1 is named.
 
 1. MOFF 2 um, MPROT 3 um, MHOLD 1/0.15 um and MIN 3 um. The turn-off improved at ss_cold (TOP
    stays above 1.54 V in P2), but BOT still fell to -0.42 V at the rising edge, with MON at 2.04 V.
@@ -46,18 +46,34 @@ Each attempt below was run on the schematic with the same deck.
    fell to 1.99 V at ss_cold (MPROT) and 2.12 V at ff_hot.
 4. MPROT wider than MOFF (3 and 1.5 um), so that MID stays higher while GATE is discharged. Without
    the delayed MBOT, BOT fell to -0.39 V again (2.34 V on MON at ff_hot), so the inverter stays.
+5. The third and fourth attempts drawn, with MDP and MVDD in the TOP well. On the extracted stage 1
+   the largest stress was 2.36 V at tt and 2.61 V at ff_hot, now on MDP and MDN. The L = 1 um
+   inverter is weak against its own gate capacitance, so each CK edge kicks BOTG to 2.45 V or
+   -0.62 V before the inverter answers.
+6. The inverter at L = 0.15 um. The kicks went, but so did the delay, and BOT fell to -0.41 V at
+   ff_hot (2.38 V on MON).
+7. The inverter at L = 0.5 um, driving MBOT at W = 3 um and L = 0.5 um, whose gate of 1.5 um2 holds
+   BOTG and sets the delay with the inverter.
 
 ## Fix
 
-The switch keeps the third and fourth attempts together: MIN 3 um, MBOT 2 um on the delayed phase
-BOTG, MOFF 1.5 um, MPROT 3 um, MHOLD 1/0.15 um, and the new MVDD, MDN and MDP. MVDD and MDP sit in the
-TOP well next to MTOP. With the extracted stage 1, ss_cold now gives 1.86 V at most (MON), BOT at
--0.24 V, TOP above 1.39 V in P2 and the switch off 1.67 ns before P2 starts.
+The seventh attempt is drawn: MIN 3 um, MBOT 3/0.5 um on the delayed phase BOTG, MOFF 1.5 um,
+MPROT 3 um, MHOLD 1/0.15 um, MVDD 1/0.15 um, and MDN and MDP at 0.42/0.5 um. MVDD and MDP sit in the
+TOP well next to MTOP. These figures come from boot_edges on the extracted stage 1
+(`signoff sim signoff/adc.toml boot_edges --corner CORNER`):
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Largest stress, and its device | 1.85 V (MON) | 2.05 V (MDP) | 2.27 V (MDP) |
+| Lowest BOT | -0.23 V | -0.15 V | -0.13 V |
+| Largest forward bias of the TOP well | 0.36 V | 0.32 V | 0.35 V |
+| Lowest TOP while P2 is high | 1.43 V | 1.62 V | 1.80 V |
+| Switch off before P2 starts | 1.66 ns | 1.10 ns | 0.86 ns |
 
 ## Still open
 
-At ff_hot every device still sees its full 1.98 V supply, and the edges add to that. NPASS is
-kicked above VDD through the gate of MVDD as P1 rises, and GATE dips just under ground, so MPASS
-and MHOLD see 2.10 V from gate to drain on the schematic. The ff_hot row of boot_edges (at most the
-supply) is listed as not yet met in signoff/pending. The TOP well is still forward-biased by 0.3 to
-0.36 V for about 100 ps at each edge.
+ss_cold meets the kit's 1.95 V. At tt and ff_hot the CK edges still kick BOTG past the rails
+through the inverter's gates, by about 0.25 V at tt and 0.29 V at ff_hot, so MDP sees more than the
+supply from drain to source. A capacitor on BOTG, or an inverter whose PMOS sits in a well of its
+own on VDD, would take the kick. Both rows of the largest stress are listed as not yet met in
+signoff/pending. The TOP well is still forward-biased by 0.32 to 0.36 V for about 100 ps at each edge.
