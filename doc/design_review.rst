@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
 by hand at the worst corner. A second review of the plan added two more cases (rows 11 and 12). The
 first cut of the whole converter was then reviewed from its netlists, benches and waveforms (rows 13
-to 17), and the plan as changed for that cut was reviewed once more (rows 18 to 22).
+to 17), and the plan as changed for that cut was reviewed once more (rows 18 to 22). The built
+converter was reviewed from its netlists, layout script and records run outside CI (rows 23 on).
 Each row below gives the failing case, how serious it was, what we changed, and the test or run
 that now covers it. Where a part is not built yet, the rule is written into its description and
 the row stands in ``signoff/pending``.
@@ -170,3 +171,22 @@ the row stands in ``signoff/pending``.
      - ``sndr_db`` is the median of 200 seeded draws, as the locked row says, with the 1st percentile
        and the lowest printed beside it under their own names.
      - ``adc_model`` at every corner and at the slow-hot point, which prints all three.
+   * - 23
+     - At ff_hot, MON saw 2.38 V from gate to source as BOT undershot to -0.4 V when P1 rose, and TOP
+       drooped 0.85 V below VDD after P1 fell, forward-biasing MTOP's well. At ss_cold MPROT saw
+       2.04 V from drain to source. MHOLD, gated by GATE itself, left MPASS on while MOFF and MPROT
+       pulled GATE down.
+     - major
+     - MVDD lifts MPASS's gate to VDD as P1 falls, MBOT follows a delayed copy of CKB from a slow
+       local inverter so that it holds BOT until GATE is up, and MPROT is wider than MOFF. At ff_hot
+       the edges still lift a few devices about 0.1 V past the supply, which stays open.
+     - ``boot_edges`` at every corner: the largest stress of every device against the kit's 1.95 V
+       (the supply at ff_hot) and the margin from turn-off to P2.
+   * - 24
+     - A transistor record above Nyquist at ss_cold lost more than 4 dB against its 4.9 MHz figure,
+       while the model's frequency curve is flat.
+     - major
+     - The record takes its input frequency in any Nyquist zone and is fitted at its alias. Stage 1's
+       residue is compared with the ideal residue of the same sine at a fitted instant, which sets
+       the sampling network's own share apart from where 100 samples fall on the code grid.
+     - ``make record-subsampling`` at tt, ss_cold and ff_hot, results in the datasheet.

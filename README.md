@@ -38,10 +38,25 @@ The CI run of commit ad865de took these CPU times, one ngspice thread each:
 | delay_trim, each supply and temperature point | 105 to 161 s | 101 to 114 s | 103 to 106 s | |
 | subadc_threshold, 30 samples | 989 s | | | |
 | ota1_loop and ota2_loop | 6 and 3 s | 8 and 5 s | 6 and 3 s | 5 s |
+| boot_edges, stage 1 extracted (run on its own, not in that CI run) | 77 s | 74 s | 78 s | |
 | logic_flow | about 2 min | | | |
 
 The three configurations run side by side, and the whole of .ci/run took 23 minutes 54 seconds of
 wall time and 128 minutes of user CPU.
+
+## Input above Nyquist
+
+`make record-subsampling` runs the transistor record with its input at 14.9 MHz, in the third
+Nyquist zone, fitted at its 4.9 MHz alias, at tt, ss_cold and ff_hot. It runs outside CI and takes
+about 20 CPU minutes a corner. The datasheet gives the results beside the 4.9 MHz records and
+explains what sets them apart:
+
+| Corner | 4.9 MHz record | 14.9 MHz record |
+|---|---|---|
+| ss_cold, first boot switch | 49.3 dB (CI of commit ad865de) | 48.08 dB |
+| ss_cold | 49.40 dB | 48.47 dB |
+| tt | 48.46 dB | 49.49 dB |
+| ff_hot | 49.2 dB (CI of commit ad865de) | 49.68 dB |
 
 ## Ports
 

@@ -173,6 +173,7 @@ The curve against input frequency reaches the fifth Nyquist zone. The model's on
 dependence is the boot switch's distortion, which is scaled with the input frequency from its value
 at 4.9 MHz, so the flat curve says that nothing else in the model moves with frequency. That is the
 point of the embedded sample-and-hold, because the MDAC and the sub-ADC see one sampling instant.
+The transistor records in the third zone are in the section on input above Nyquist.
 
 Against the delayed phase, Ahmed and Johns ("A High Bandwidth Power Scalable Sub-Sampling 10-Bit
 Pipelined ADC With Embedded Sample and Hold", Section V, Figs. 20 and 21) measured MSB errors only
@@ -225,6 +226,84 @@ ota1, the two comparators and the DAC logic. The summing nodes run alone on meta
 and ota1, and the outputs run beside VSS shields. From the extraction, each output couples at most
 0.005 fF to a summing node, and C1/C2 comes out +0.011 % from one (differential).
 
+## Boot switch
+
+Each input of stage 1 has one bootstrapped switch with two outputs, MS (6 um) onto C2 and MS1 (2 um)
+onto C1, both on the boosted node GATE. CB (200 fF) is charged to VDD while P1 is low and is placed
+between VIN and GATE while P1 is high. As P1 falls, MVDD lifts the gate of the pass device MPASS to
+VDD, so that MOFF and MPROT can discharge GATE without draining CB. The bottom plate of CB is
+grounded by MBOT, which follows a copy of P1B delayed by a small local inverter (MDN and MDP). MBOT
+therefore keeps the plate grounded while GATE charges as P1 rises, and grounds it as P1 falls only
+once MIN is off.
+
+boot_edges runs the extracted stage 1 from clock_gen with one input at 0.5 V and the other at 1.1 V,
+and reads every device of both switches over two periods. The rating is the kit's range for its
+1.8 V devices, 1.95 V between any two terminals (SkyWater SKY130 PDK documentation, Device Details).
+At ff_hot the supply itself is 1.98 V, and there the row asks for no more than the supply. These
+figures come from `signoff sim signoff/adc.toml boot_edges --corner CORNER` on the tree of commit
+aaa3c8e:
+
+| Figure | Limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| Largest stress between two terminals, and its device | 1.95 V (1.98 V at ff_hot) | 1.85 V (MON) | 2.05 V (MDP) | 2.27 V (MDP) |
+| Switch off before P2 reaches 10 % of VDD | at least 0.25 ns | 1.66 ns | 1.10 ns | 0.86 ns |
+| Lowest TOP while P2 is high | printed | 1.43 V | 1.62 V | 1.80 V |
+| Lowest drive (GATE above the lower channel end) in the last 20 ns of track | printed | 1.31 V | 1.41 V | 1.48 V |
+| Lowest BOT | printed | -0.23 V | -0.15 V | -0.13 V |
+| Forward bias of the TOP well | printed (the kit allows 0.1 V) | 0.36 V | 0.32 V | 0.35 V |
+
+The first switch gave 2.11 V at ss_cold and 2.43 V at ff_hot, with TOP down to 0.88 V at ss_cold
+after P1 fell. The rows at tt and ff_hot are still missed, because each CK edge kicks the delayed
+phase past the rails through the inverter's own gates. The failure note on the boot switch edges
+gives each attempt.
+
+## Input above Nyquist
+
+`make record-subsampling` runs the transistor record with a 14.9 MHz input, in the third Nyquist
+zone, and fits it at its 4.9 MHz alias. It then reads stage 1's residue at the end of every gain
+phase against the residue of an ideal stage on the same sine, at the sampling instant that fits best
+(oroval/sampling.py). That error, in LSB at the input, is the sampling network's own share, and
+`sampling_loss_db` is what it costs against the quantisation noise of an ideal converter.
+
+These are the transistor records (stage 1 extracted) and stage 1's sampling error at 4.9 and
+14.9 MHz, with the model at 14.9 MHz from the same run. The first line is the first boot switch, on
+the tree of commit e7987ab with the frequency option of commit 09a6fdd. The 14.9 MHz records at
+ss_cold and tt ran on the tree of commit 09a6fdd, and the others on the tree of commit aaa3c8e. The
+two boot switches differ only in MBOT and its inverter, which act while P1 is low, so the sampling
+devices are the same in both. The 4.9 MHz figures marked CI come from the CI run of commit ad865de,
+whose stage 1 has the first boot switch.
+
+| Corner | 4.9 MHz SNDR | 14.9 MHz SNDR | 14.9 against 4.9 MHz | Model at 14.9 MHz | Sampling error at 4.9 and 14.9 MHz | Largest code error at 14.9 MHz |
+|---|---|---|---|---|---|---|
+| ss_cold, first boot switch | 49.3 dB (CI) | 48.08 dB | -1.22 dB | 49.54 dB | not read, 0.057 LSB | 0.64 LSB |
+| ss_cold | 49.40 dB | 48.47 dB | -0.93 dB | 49.62 dB | 0.0075 LSB, 0.054 LSB | 0.62 LSB |
+| tt | 48.46 dB | 49.49 dB | +1.03 dB | 50.09 dB | 0.0086 LSB, 0.015 LSB | 0.62 LSB |
+| ff_hot | 49.2 dB (CI) | 49.68 dB | +0.48 dB | not read | not read, 0.014 LSB | 0.53 LSB |
+
+No corner loses more than 1 dB against its 4.9 MHz record. ss_cold loses 0.93 dB, and tt and
+ff_hot gain, by 1.03 dB at tt, which shows how far 100 conversions move on their own. At ff_hot the
+14.9 MHz SNDR and code error were read from the record's codes.txt with its own fit before the
+model's block simulations of that run had finished, so the model's figure there is not read. The
+commands were
+`make record-subsampling SUBSAMPLING_CORNERS=CORNER` and `signoff sim signoff/adc.toml adc_record
+--corner CORNER`, and `python3 -m oroval.sampling` on each record's residue.txt.
+
+Two things set these records apart from one another.
+
+- Stage 1's sampling error grows about seven times from 4.9 to 14.9 MHz at ss_cold, but stays near
+  0.05 LSB rms, which costs 0.15 dB. It follows no power of the input or of its slope, so it is
+  neither the on-resistance moving with the signal nor C1 and C2 sampled at different instants
+  (which would be linear, and is fitted out). We expect that it comes from the record's time step at
+  a fast input (reltol = 3e-4, trtol = 10 and bypass), but we have not run the record at
+  reltol = 1e-4 without bypass at 14.9 MHz.
+- Over 100 conversions, where the samples fall on the code grid moves the SNDR by up to about 1 dB.
+  An ideal 8-bit quantiser at the instants fitted above gives 49.04 dB at 4.9 MHz and 49.60 dB at
+  14.9 MHz at ss_cold, and moves by up to 0.7 dB when the instant moves by 50 ps. A difference of
+  1 dB between two records of 100 conversions is at the edge of what they can show.
+
+The review of the built converter had seen a loss of more than 4 dB at ss_cold. With the first
+boot switch we measured 1.22 dB at 14.9 MHz, and we did not find a larger loss.
+
 ## CPU time and what stays open
 
 The CPU time of every bench of that CI run is in the README. The whole .ci/run took 23 minutes
@@ -236,6 +315,10 @@ The CPU time of every bench of that CI run is in the README. The whole .ci/run t
   the model uses the measured values.
 - The noise of the sampling networks reads about 14 % below kT/C in .noise with the kit's
   transistor noise model.
+- The boot switch's largest stress is over the kit's 1.95 V at tt (2.05 V) and over the supply at
+  ff_hot (2.27 V), and its well on TOP is forward-biased by about 0.35 V at the clock edges.
+- The records above Nyquist were run at fewer corners at 4.9 MHz than at 14.9 MHz (see the table),
+  and the model still has no frequency term of its own beyond the boot switch's cubic.
 - At ss_cold the residue settling error is 0.30 mV against about 0.01 mV elsewhere, and the held
   output carries about 0.5 % of the previous residue there. The cause is not found.
 - The extracted comparator takes 1.34 ns from CK to VALID at 10 mV, against a plan of 1 ns.
