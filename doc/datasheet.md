@@ -278,13 +278,11 @@ whose stage 1 has the first boot switch.
 | ss_cold, first boot switch | 49.3 dB (CI) | 48.08 dB | -1.22 dB | 49.54 dB | not read, 0.057 LSB | 0.64 LSB |
 | ss_cold | 49.40 dB | 48.47 dB | -0.93 dB | 49.62 dB | 0.0075 LSB, 0.054 LSB | 0.62 LSB |
 | tt | 48.46 dB | 49.49 dB | +1.03 dB | 50.09 dB | 0.0086 LSB, 0.015 LSB | 0.62 LSB |
-| ff_hot | 49.2 dB (CI) | 49.68 dB | +0.48 dB | not read | not read, 0.014 LSB | 0.53 LSB |
+| ff_hot | 49.2 dB (CI) | 49.68 dB | +0.48 dB | 49.99 dB | not read, 0.014 LSB | 0.53 LSB |
 
 No corner loses more than 1 dB against its 4.9 MHz record. ss_cold loses 0.93 dB, and tt and
-ff_hot gain, by 1.03 dB at tt, which shows how far 100 conversions move on their own. At ff_hot the
-14.9 MHz SNDR and code error were read from the record's codes.txt with its own fit before the
-model's block simulations of that run had finished, so the model's figure there is not read. The
-commands were
+ff_hot gain, by 1.03 dB at tt, which shows how far 100 conversions move on their own. The commands
+were
 `make record-subsampling SUBSAMPLING_CORNERS=CORNER` and `signoff sim signoff/adc.toml adc_record
 --corner CORNER`, and `python3 -m oroval.sampling` on each record's residue.txt.
 
