@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 by hand at the worst corner. A second review of the plan added two more cases (rows 11 and 12). The
 first cut of the whole converter was then reviewed from its netlists, benches and waveforms (rows 13
 to 17), and the plan as changed for that cut was reviewed once more (rows 18 to 22). A review of
-the built converter added the rows from 23 on.
+the built converter added rows 23 to 40, and a review of the plan for power-down and the trim's
+test mode rows 41 to 46. Rows that belong to later parts say so.
 Each row below gives the failing case, how serious it was, what we changed, and the test or run
 that now covers it. Where a part is not built yet, the rule is written into its description and
 the row stands in ``signoff/pending``.
@@ -172,6 +173,40 @@ the row stands in ``signoff/pending``.
        and the lowest printed beside it under their own names.
      - ``adc_model`` at every corner and at the slow-hot point, which prints all three.
    * - 23
+     - The trim measures P2 to P2D for each code, but no pin shows P2D, so it cannot be done on a
+       part. Untrimmed, the delayed phase spans 15.0 to 25.0 % and reaches 25.02 % at ss, 1.62 V,
+       -40 C.
+     - major
+     - A test mode in transistors (delay_out): with TEST high, DELAY_OUT carries the window (P2 high
+       and P2D low), or P2 itself with TEST_SELECT high, through one buffer into 1 pF. It adds
+       1.6 fF to P2D. delay_trim searches on the pin as a tester would.
+     - ``delay_trim`` at every corner and supply and temperature point, with the pin's window
+       against the internal one (row ``delay_out_window``, within 0.25 ns).
+   * - 24
+     - The trim is judged on a reduced deck with stand-in loads, and P2 to P2D was never measured
+       in the whole converter.
+     - major
+     - The record measures P2 to P2D inside adc_core at its own trim code and prints it beside the
+       reduced deck's figure at the same code and corner. The reduced deck stands while the two
+       agree within 1 % of the gain phase.
+     - ``adc_record`` at every corner (row ``delay_core_gap``).
+   * - 25
+     - The untrimmed spread is not printed beside the trimmed result.
+     - minor
+     - ``make check`` prints the least and greatest delayed phase of each process corner, trimmed
+       and untrimmed, from the points' own figures.
+     - ``delay_trim`` and ``oroval.spread`` in every CI run.
+   * - 26
+     - subadc_threshold held stage 1 and stage 2's comparators only, while in adc_core stages 3 and
+       5 and the flash latch on the same taps 7 to 13 ns before stage 1's P2D.
+     - major
+     - subadc_threshold holds every comparator group, clocked as in adc_core. Their kick took the
+       systematic error past 5 mV at ss_cold, so stage 1's thresholds now come from a string of their
+       own (stage1_ladder) with 450 fF on its two taps. The comparator's own kick still leaves
+       +5.5 mV at ff_hot.
+     - ``subadc_threshold``: 30 seeded samples at tt, and rows ``threshold_systematic_upper`` and
+       ``threshold_systematic_lower`` at every corner (the lower one pending at ff_hot).
+   * - 27
      - ota1 was never driven to the edges of its swing. The sub-ADC's 60 mV threshold budget takes
        the residue to ±0.72 V (0.44 V on one output at 1.62 V), where the NMOS cascode's bias leaves
        the sinks at 0.3 V and no bench went beyond ±0.58 V.
@@ -186,7 +221,19 @@ the row stands in ``signoff/pending``.
        margin rows open.
      - ``stage1_gain`` at every corner and at the slow-hot point: rows ``stage1_gain_06``,
        ``stage1_gain_072``, ``ota1_swing_margin`` and their slow-hot rows.
-   * - 24
+   * - 28
+     - At ff_hot, MON saw 2.38 V from gate to source as BOT undershot to -0.4 V when P1 rose, and TOP
+       drooped 0.85 V below VDD after P1 fell, forward-biasing MTOP's well. At ss_cold MPROT saw
+       2.04 V from drain to source. MHOLD, gated by GATE itself, left MPASS on while MOFF and MPROT
+       pulled GATE down.
+     - major
+     - MVDD lifts MPASS's gate to VDD as P1 falls, MBOT follows a delayed copy of CKB from a slow
+       local inverter so that it holds BOT until GATE is up, and MPROT is wider than MOFF. The delayed
+       phase's own inverter is kicked past the rails by the clock edges (2.05 V on MDP at tt, 2.27 V
+       at ff_hot), which stays open.
+     - ``boot_edges`` at every corner: the largest stress of every device against the kit's 1.95 V
+       (the supply at ff_hot) and the margin from turn-off to P2.
+   * - 29
      - ``stage1_settle`` measured one step of 440 mV from a DC input, with trim code 8 at every
        corner and the decisions never checked.
      - minor
@@ -196,10 +243,114 @@ the row stands in ``signoff/pending``.
        end of a 250 ns gain phase.
      - ``stage1_settle`` at every corner and at the slow-hot point, in ``signoff/adc.toml`` and
        ``signoff/stage1.toml``.
-   * - 25
+   * - 30
+     - The model's agreement with the record is one SNDR figure at an assumed sampling instant.
+     - major
+     - Not built yet: the measured sampling instant and the code-by-code comparison belong to the
+       model's next revision.
+     - To be covered by ``adc_record``.
+   * - 31
+     - A transistor record above Nyquist at ss_cold lost more than 4 dB against its 4.9 MHz figure,
+       while the model's frequency curve is flat.
+     - major
+     - The record takes its input frequency in any Nyquist zone and is fitted at its alias. Stage 1's
+       residue is compared with the ideal residue of the same sine at a fitted instant, which sets
+       the sampling network's own share apart from where 100 samples fall on the code grid. At
+       14.9 MHz no corner lost more than 1 dB (-0.93 dB at ss_cold), and stage 1's own sampling
+       error stayed near 0.05 LSB rms, so the sampling network was left as it is. The model's
+       frequency term from a block simulation is not built yet.
+     - ``make record-subsampling`` at tt, ss_cold and ff_hot, results in the datasheet.
+   * - 32
+     - bb_backend_thresholds leaves out stages 3 and 5, and the model gives them the mean of the others.
+     - minor
+     - Not built yet: every back-end group in that block simulation belongs to the model's next revision.
+     - To be covered by ``adc_model``'s block simulations.
+   * - 33
+     - The model's back-end dead time is a constant, its parameter table accepts unknown and duplicate
+       names, and its statistics have no tests.
+     - minor
+     - Not built yet: part of the model's next revision.
+     - To be covered by pytest.
+   * - 34
+     - The power row leaves out the logic, which the record runs as RTL.
+     - minor
+     - Not built yet: the routed logic's power from the flow.
+     - To be covered by ``logic_flow``.
+   * - 35
+     - The reset test cannot see three registers that load known data on a falling edge before the
+       first rising one.
+     - major
+     - Not built yet: releases at and near both edges, and one mutation for each register group.
+     - To be covered by ``logic_reset`` and its tests.
+   * - 36
+     - The reset release is a false path, so a release in the recovery window can free one register
+       an edge before the others.
+     - major
+     - Not built yet: asynchronous assertion, release through two flops, recovery and removal timed.
+     - To be covered by ``logic_flow`` and ``logic_reset``.
+   * - 37
+     - The flow reads slack only, so electrical violators, unconstrained endpoints and antenna
+       violations pass unseen.
+     - major
+     - Not built yet: each read as a figure up to an end marker and held at zero.
+     - To be covered by ``logic_flow``.
+   * - 38
+     - Documents lost and stale: the results table, crossings table and extracted comparison were
+       gone from the README, three rows of this table said "not built yet" for built parts, and
+       ``make layout-png`` could not run.
+     - minor
+     - The README opens again with the results table, and the crossings table and the
+       extracted-against-schematic comparison are back, each naming its run. The stale rows and
+       ``make layout-png`` are not mended yet.
+     - Reading.
+   * - 39
+     - The combined models and the classic library give MIM mismatch sixfold apart.
+     - minor
+     - Not built yet: the model's SNDR with the classic coefficient as a sensitivity line.
+     - To be covered by a make target of the model.
+   * - 40
      - At ss_cold the residue settled to 0.30 mV against 0.012 mV at tt, cause unknown.
      - minor
      - The error arises inside one gain phase, after the DAC step only. A tail of about 7 ns that
        carries about 5 % of the step follows a 10 mV common-mode excursion from the DAC edge. It
        leaves 0.32 mV against the 1.2 mV limit and is not mended.
      - ``stage1_settle`` at ss_cold.
+   * - 41
+     - In power-down, 43 flops clocked at 10 MHz add about 28 uW, which a record that runs the logic
+       as RTL cannot see.
+     - major
+     - Not built yet: the logic's clock gated in power-down, and the routed logic's power-down power
+       in power_down_uw.
+     - To be covered by ``adc_wake`` and ``logic_flow`` (``adc:spec:wake`` stands in
+       ``signoff/pending``).
+   * - 42
+     - A PD synchronised on CLK misses a stopped clock, and with CLK running marks codes valid that
+       were made with the OTAs off.
+     - major
+     - Not built yet: PD asserted asynchronously and released through two flops.
+     - To be covered by ``logic_reset`` and ``adc_wake``.
+   * - 43
+     - 100 us of power-down held to a 1 ns step costs 20 to 36 CPU minutes.
+     - major
+     - Not built yet: the long case as a make target with tmax set, and short cases in CI.
+     - To be covered by ``make wake-long`` and the CPU table.
+   * - 44
+     - The wake rebuilds the bias chain while the CMFB samples its last node first, leaving about
+       65 mV of common-mode error at the 4th conversion.
+     - major
+     - Not built yet: biases on at PD's release, phases parked with the holds closed for a fixed
+       count, the CMFB held on one live node in power-down.
+     - To be covered by ``adc_wake`` at ss_cold.
+   * - 45
+     - P2D is not parked, so a PD inside the window freezes the starved chain near the NAND's
+       threshold and half-clocks both stage-1 comparators.
+     - major
+     - Not built yet: the delay cell's input gated by PD.
+     - To be covered by ``adc_wake`` with PD inside the window.
+   * - 46
+     - Dividing the window by CLK's high time instead of P2's moves the trim target by about two
+       thirds of a step, and the pin's error had no budget.
+     - minor
+     - P2 on DELAY_OUT in a second test state (TEST_SELECT high), so the window is divided by P2's own
+       high time, and a budget of 0.25 ns for the pin's window against the internal one.
+     - ``delay_trim`` (row ``delay_out_window``).
