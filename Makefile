@@ -88,7 +88,7 @@ check: test
 # OUTSIDE CI
 # Each block's shortest bench once at the crossings of the ranges; the corners are in benches/crossings.toml.
 CROSSINGS := ss_cold_typical_rc ff_hot_low_vdd ss_low_rc ff_high_rc
-CROSSING_BENCHES := ota1_loop ota2_loop stage1_settle delay_trim subadc_threshold
+CROSSING_BENCHES := ota1_loop ota2_loop stage1_settle stage1_gain boot_edges delay_trim subadc_threshold
 
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -38,25 +38,27 @@ btrim3 trim3 0 v = v(vdd) * floor((v(code) + 0.5) / 8)
 * INPUT
 * Nine conversions at +0.6 and -0.6 V in turn let the CMFB settle from power-up. Then come the
 * measured conversions, each after a sample at the opposite extreme: -0.6 V and +0.6 V, whose
-* held outputs step by 1.2 V, and +0.16 V and -0.16 V, just beyond the thresholds, whose
-* residues step by 0.44 V from the held output. Each level is set early in the gain phase before
-* its own track phase.
+* held outputs step by 1.2 V, and +0.17 V and -0.17 V, just beyond the thresholds, whose
+* residues step by 0.43 V from the held output. Each level is set early in the gain phase before
+* its own track phase. At ss_cold, after a sample at the opposite extreme, +-0.16 V held at
+* +-158 mV was decided as the middle code, although subadc_threshold puts the thresholds there at
+* +-154.5 mV.
 vinp inp_src 0 pwl(0 0 200n {vcm_in + 0.3} 305n {vcm_in + 0.3} 307n {vcm_in - 0.3}
 + 405n {vcm_in - 0.3} 407n {vcm_in + 0.3} 505n {vcm_in + 0.3} 507n {vcm_in - 0.3}
 + 605n {vcm_in - 0.3} 607n {vcm_in + 0.3} 705n {vcm_in + 0.3} 707n {vcm_in - 0.3}
 + 805n {vcm_in - 0.3} 807n {vcm_in + 0.3} 905n {vcm_in + 0.3} 907n {vcm_in - 0.3}
 + 1005n {vcm_in - 0.3} 1007n {vcm_in + 0.3} 1105n {vcm_in + 0.3} 1107n {vcm_in - 0.3}
 + 1205n {vcm_in - 0.3} 1207n {vcm_in + 0.3} 1505n {vcm_in + 0.3} 1507n {vcm_in - 0.3}
-+ 1805n {vcm_in - 0.3} 1807n {vcm_in + 0.08} 1905n {vcm_in + 0.08} 1907n {vcm_in + 0.3}
-+ 2205n {vcm_in + 0.3} 2207n {vcm_in - 0.08})
++ 1805n {vcm_in - 0.3} 1807n {vcm_in + 0.085} 1905n {vcm_in + 0.085} 1907n {vcm_in + 0.3}
++ 2205n {vcm_in + 0.3} 2207n {vcm_in - 0.085})
 vinn inn_src 0 pwl(0 0 200n {vcm_in - 0.3} 305n {vcm_in - 0.3} 307n {vcm_in + 0.3}
 + 405n {vcm_in + 0.3} 407n {vcm_in - 0.3} 505n {vcm_in - 0.3} 507n {vcm_in + 0.3}
 + 605n {vcm_in + 0.3} 607n {vcm_in - 0.3} 705n {vcm_in - 0.3} 707n {vcm_in + 0.3}
 + 805n {vcm_in + 0.3} 807n {vcm_in - 0.3} 905n {vcm_in - 0.3} 907n {vcm_in + 0.3}
 + 1005n {vcm_in + 0.3} 1007n {vcm_in - 0.3} 1105n {vcm_in - 0.3} 1107n {vcm_in + 0.3}
 + 1205n {vcm_in + 0.3} 1207n {vcm_in - 0.3} 1505n {vcm_in - 0.3} 1507n {vcm_in + 0.3}
-+ 1805n {vcm_in + 0.3} 1807n {vcm_in - 0.08} 1905n {vcm_in - 0.08} 1907n {vcm_in - 0.3}
-+ 2205n {vcm_in - 0.3} 2207n {vcm_in + 0.08})
++ 1805n {vcm_in + 0.3} 1807n {vcm_in - 0.085} 1905n {vcm_in - 0.085} 1907n {vcm_in - 0.3}
++ 2205n {vcm_in - 0.3} 2207n {vcm_in + 0.085})
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 

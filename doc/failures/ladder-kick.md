@@ -59,3 +59,12 @@ The deck holds stage 1 with its own string, stage 2's MDAC and comparators on th
 the comparator groups of stages 3 to 6 and the flash, each clocked as in adc_core, in place of the
 whole back end (whose OTAs made each run 5 times slower). At ff_hot with the shared ladder this
 reduced deck gave -2.5 and +4.5 mV, the same brackets as the whole core.
+
+## Thresholds after a sample at the opposite extreme
+
+With stage 1 on its own string, stage1_settle at ss_cold decided +0.16 V and -0.16 V as the middle
+code: the held outputs were +158.3 and -158.9 mV after samples at -0.6 and +0.6 V, while
+subadc_threshold, whose samples all sit near the threshold, finds ±154.5 mV there. The thresholds
+therefore carry a few millivolts of the previous decision, which the threshold search cannot see.
+The settling bench now drives ±0.17 V, which is still beyond the thresholds, with a residue step
+of 0.43 V in place of 0.44 V.
