@@ -381,7 +381,7 @@ def thresholds(log):
 def threshold_deck(netlist, vdd, code):
     """subadc_threshold.sp through bench_deck, with its inner stage-1 nets named as the netlist names
     them, the part's trim code in place of the deck's, and the corner's supply."""
-    deck = blocks.bench_deck(BENCHES / "subadc_threshold.sp")
+    deck = blocks.bench_deck(BENCHES / "subadc_threshold.sp", ("flash2",))
     deck, found = re.subn(r"^vtrim[0-3]\s+trim[0-3]\s+0\s+\S+\s*\n", "", deck, flags=re.I | re.M)
     if found != 4:
         raise ngspice.SimulationError(f"subadc_threshold.sp sets {found} trim sources, not 4")

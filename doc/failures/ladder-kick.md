@@ -68,3 +68,9 @@ subadc_threshold, whose samples all sit near the threshold, finds ±154.5 mV the
 therefore carry a few millivolts of the previous decision, which the threshold search cannot see.
 The settling bench now drives ±0.17 V, which is still beyond the thresholds, with a residue step
 of 0.43 V in place of 0.44 V.
+
+## After the merge with ota1's new bias and the boot switch's rework
+
+The CI run of the merged tree gave ±1.5 mV at tt, +7.5 and -7.5 mV at ss_cold and -3.5 and
++4.5 mV at ff_hot, with the kept 450 fF. ss_cold moved 3 mV further out, so the two ends now sit
+about 11 mV apart, and both systematic rows stand in signoff/pending.
