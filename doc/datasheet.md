@@ -141,52 +141,12 @@ seconds a point.
 
 ## Results
 
-Every figure below comes from `make check` in a clean clone of commit ad865de (its CI run, 8 cores),
-unless it names another run. Stage 1 and ota1 are their extracted layouts (capacitance only) in
-every bench that holds them, and every other block is its schematic with junction areas and
-estimated wire loads. The model's rows come from the Python model, with parameters that the same
-run's block simulations gave at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C), and "slow-hot" is ss at 1.62 V and
-105 C with high R and C, the slowest point.
-
-| Row of the specification | Bench | From | Limit | tt | ss_cold | ff_hot | slow-hot |
-|---|---|---|---|---|---|---|---|
-| Code error from a best-fit sine, 100 conversions of 4.9 MHz at -0.5 dBFS | adc_record | transistors, stage 1 extracted | at most 3 LSB | 0.77 LSB | 0.54 LSB | 0.58 LSB | |
-| SNDR of the same record | adc_record | transistors | printed | 48.5 dB | 49.3 dB | 49.2 dB | |
-| Start-up from the supply ramp | adc_record | transistors | at most 20 conversions | 7 | 7 | 7 | |
-| Power from VDD and the references, 10 MS/s | adc_record | transistors | at most 9 mW (stretch 4 mW) | 2.55 mW | | | |
-| Model against the record, noise and mismatch off | adc_record | model and transistors | at most 2 dB | 0.50 dB | 0.71 dB | 0.59 dB | |
-| Model SNDR, median of 200 parts | adc_model | model | at least 46 dB (stretch 48 dB) | 48.99 dB | 49.05 dB | 48.89 dB | 48.99 dB |
-| Model SNDR, 1st percentile and lowest part | adc_model | model | printed | 48.78, 48.74 dB | 48.82, 48.77 dB | 48.65, 48.61 dB | 48.80, 48.74 dB |
-| Residue settling, largest steps, P2D near 25 % | stage1_settle | extracted stage 1, new cascode bias | at most 1.2 mV | 0.012 mV | 0.376 mV | 0.014 mV | 0.023 mV |
-| Delayed phase after trim, 1.62 to 1.98 V and -40 to 105 C | delay_trim | transistors | 12 to 25 % | within the window at every point (codes 8, 11, 6) | | | |
-| Stage-1 sub-ADC threshold error, 3 sigma of 30 samples | subadc_threshold | transistors, stage 1 extracted, mismatch | within 60 mV | upper -31.5 to +32.7 mV, lower -32.8 to +33.6 mV | | | |
-| ota1 open-loop gain, gain-phase network | ota1_loop | extracted ota1, new cascode bias | at least 60 dB | 64.9 dB | 64.4 dB | 64.0 dB | 62.7 dB |
-| ota1 phase margin, gain phase | ota1_loop | extracted ota1, new cascode bias | at least 60 deg | 93.3 | 98.7 | 89.1 | 105.9 |
-| ota1 phase margin, hold | ota1_loop | extracted ota1, new cascode bias | at least 45 deg | 84.4 | 70.0 | 82.6 | 81.3 |
-| ota1 CM margin, worst network | ota1_loop | extracted ota1, new cascode bias | at least 45 deg | 63.7 | 62.1 | 64.8 | 63.3 |
-| ota2 phase margin with stage 6's load | ota2_loop | schematic | at least 60 deg | 80.9 | 79.6 | 79.8 | |
-| ota2 CM margin, worst network | ota2_loop | schematic | at least 45 deg | 66.7 | 65.3 | 68.4 | |
-| Logic against the model's codes | logic_bench | RTL | 0 failures, at least 1,000 vectors | 0 of 2,176 | | | |
-| Unknown output bits after reset | logic_reset | RTL | 0 | 0 | | | |
-| Routed logic: violations, setup and hold slack (slow; fast) | logic_flow | routed sky130hd | 0, no negative slack | 0; 43.13 and 0.68 ns; 46.97 and 0.21 ns | | | |
-
-signoff/adc.toml, signoff/stage1.toml and signoff/ota1.toml all ended SIGNOFF PASS in that run, and
-the three planted faults of adc.toml (a bias label, a short mdac2 feedback capacitor at 35.1 dB of
-model SNDR in a separate run, and a misaligned stage-4 delay line) and the layout fault of
-stage1.toml were each caught.
-
-The rows marked "new cascode bias" come from later runs, after ota1's cascode bias was changed as
-the section on stage 1 at the edges of its swing describes: `signoff run` on signoff/ota1.toml and signoff/stage1.toml, both
-SIGNOFF PASS, and `signoff sim` on signoff/adc.toml for the slow-hot point. The reworked
-stage1_settle measures four steps at the trim code nearest 25 %, so its figures are not comparable
-with the earlier 0.012 to 0.30 mV. The record, the model, the trim and the threshold rows were not
-rerun with the new bias.
-
-The record trims the part first, as in production, and keeps that code at the corner. Its SNDR comes
-from transient devices, which are silent in ngspice, so it holds quantisation, distortion and
-settling but no thermal noise. The model's noise is an estimate from .noise, because ngspice has no
-periodic noise analysis.
+The README gives every row of the specification and every row of our own with its figure at each
+corner, the crossings, the comparison of the extracted stage 1 with its schematic and the CPU time,
+all from one CI run. The record trims the part first through DELAY_OUT, as in production, and keeps
+that code at the corner. Its SNDR comes from transient devices, which are silent in ngspice, so it
+holds quantisation, distortion and settling but no thermal noise. The model's noise is an estimate
+from .noise, because ngspice has no periodic noise analysis.
 
 ## Stage 1 at the edges of its swing
 
@@ -200,7 +160,8 @@ class of ota1, read from replica devices that copy the node voltages of the extr
 We moved the cascode bias of ota1 so that the sinks and the top sources give up headroom to the
 cascodes: the VCN diode is now W/L = 1/0.6, the VCP diode 1.5/0.5, and the top sources' fingers
 7.8 um wide, which keeps the output common mode where it was. Figures from `signoff sim` on
-signoff/adc.toml, ota1 extracted, input common mode at VCM:
+signoff/adc.toml, ota1 extracted, input common mode at VCM, with the boot switch as it was before
+the rework described below (the README gives the same rows from the CI run, after it):
 
 | Figure | Limit (own row) | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|---|
@@ -395,10 +356,10 @@ Two things set these records apart from one another.
 The review of the built converter had seen a loss of more than 4 dB at ss_cold. With the first
 boot switch we measured 1.22 dB at 14.9 MHz, and we did not find a larger loss.
 
-## CPU time and what stays open
+## What stays open
 
-The CPU time of every bench of that CI run is in the README. The whole .ci/run took 23 minutes
-54 seconds on 8 cores.
+The README lists the open points of this revision with the CI run's CPU time. These remain from
+earlier revisions:
 
 - The model's hold settling has no slewing, and `make record-short-delay` has not been run.
 - adc_model's block simulations still find their own trim code by bisecting the internal P2 to P2D,
@@ -409,15 +370,6 @@ The CPU time of every bench of that CI run is in the README. The whole .ci/run t
   the model uses the measured values.
 - The noise of the sampling networks reads about 14 % below kT/C in .noise with the kit's
   transistor noise model.
-- At ss_cold the residue settling error after a DAC step is 0.38 mV against about 0.01 mV elsewhere.
-  It comes from a tail of about 7 ns that follows a 10 mV common-mode excursion at the DAC edge, and
-  is not mended.
-- The boot switch's largest stress is over the kit's 1.95 V at tt (2.05 V) and over the supply at
-  ff_hot (2.27 V), and its well on TOP is forward-biased by about 0.35 V at the clock edges.
-- The records above Nyquist were run at fewer corners at 4.9 MHz than at 14.9 MHz (see the table),
-  and the model still has no frequency term of its own beyond the boot switch's cubic.
-- At ss_cold the residue settling error is 0.30 mV against about 0.01 mV elsewhere, and the held
-  output carries about 0.5 % of the previous residue there. The cause is not found.
 - The extracted comparator takes 1.34 ns from CK to VALID at 10 mV, against a plan of 1 ns.
 - ota2 keeps standard-threshold CMFB switches, which have a dead zone at ss, 1.62 V, -40 C. No row
   of the back-end stages failed.

@@ -61,6 +61,7 @@ With the boot switch of the failure note on its edges (delayed bottom-plate phas
 pass gate), the CI run of the merged tree gave 0.349 % at ±0.6 V and 0.376 % at ±0.72 V at ss_cold,
 against 0.185 and 0.193 % before, while tt, ff_hot and the slow-hot point barely moved. The excess
 now takes the ±0.72 V row over its limit at ss_cold as well, and stage1_gain_072 stands in
-signoff/pending beside stage1_gain_06. The gain at ±0.6 and ±0.72 V are almost equal there, so the
-excess lies between the reference pair at ±0.1 V (decision 0) and the rest (decisions ±1), which
-points at the sampled charge or the DAC step rather than at ota1. No run has separated the two yet.
+signoff/pending beside stage1_gain_06. The gains at ±0.6 and ±0.72 V are almost equal there, so
+the excess again lies between the reference pair at ±0.1 V and the rest, not in ota1's compression.
+The boot switch changes what the sampling network leaves on C1 and C2, which is the next place to
+look. No run has separated it yet.
