@@ -19,15 +19,19 @@ P2D_WIRE = "10f"           # the trunk estimate of adc_core
 HELD_MV = 80               # differential held output seen by the two comparators
 SELECT_RELEASE = 80e-9     # TEST_SELECT falls in the first P1, between the two test states
 
-# Each edge is read at half the supply. The first period shows P2 on the pin and the second the window.
-EDGES = {
-    "p2_rise": ("p2", "rise=2"),
-    "p2_fall": ("p2", "fall=2"),
-    "p2d_rise": ("p2d", "rise=2"),
+# Each edge is read at half the supply. DELAY_OUT shows P2 in the first period, then each code's
+# window in the periods after it.
+CODE_CHANGE = 80e-9        # each new code is set in P1, 30 ns before P2 rises
+PIN_PHASE = {
     "phase_rise": ("delay_out", "rise=1"),
     "phase_fall": ("delay_out", "fall=1"),
-    "window_rise": ("delay_out", "rise=2"),
-    "window_fall": ("delay_out", "fall=2"),
+}
+EDGES = {
+    "p2_rise": ("p2", "rise"),
+    "p2_fall": ("p2", "fall"),
+    "p2d_rise": ("p2d", "rise"),
+    "window_rise": ("delay_out", "rise"),
+    "window_fall": ("delay_out", "fall"),
 }
 
 
@@ -38,13 +42,26 @@ class Reading:
     window_error_ns: float  # window width on the pin less the internal one
 
 
+def code_levels(codes, vdd):
+    """One PWL source a trim bit. Code k of the list is set in the P1 before the (k + 2)th P2."""
+    sources = []
+    for bit in range(4):
+        points = [f"0 {vdd * ((codes[0] >> bit) & 1):g}"]
+        for index, code in enumerate(codes[1:], start=1):
+            change = CODE_CHANGE + index * PERIOD
+            points.append(f"{change:g} {points[-1].split()[1]}")
+            points.append(f"{change + 150e-12:g} {vdd * ((code >> bit) & 1):g}")
+        sources.append(f"vtrim{bit} trim{bit} vss pwl({' '.join(points)})")
+    return sources
+
+
 def deck(codes, vdd, temp):
-    """One deck that simulates each code in turn at the given supply and temperature."""
-    bit = "{{supply * (floor(code / {0}) - 2 * floor(code / {1}))}}"
+    """One transient that runs the codes in turn, one gain phase each, at the given supply and temperature."""
+    stop = (len(codes) + 1) * PERIOD
     lines = [
         "* delay_trim",
         ngspice.includes(),
-        f".param supply={vdd:g} code={codes[0]}",
+        f".param supply={vdd:g}",
         "",
         "* SUPPLY, BIAS AND CLOCK",
         "vvdd vdd 0 {supply}",
@@ -65,7 +82,7 @@ def deck(codes, vdd, temp):
         "xclock clk " + " ".join(PHASES) + " vdd vss clock_gen",
         "xbias ibias sink sink sink sink sink sink ibd vdd vss bias",
         "xdelay p2 p2d trim0 trim1 trim2 trim3 ibd vdd vss delay_cell",
-        *[f"vtrim{k} trim{k} vss " + bit.format(2 ** k, 2 ** (k + 1)) for k in range(4)],
+        *code_levels(codes, vdd),
         "xout p2 p2d test test_select delay_out vdd vss delay_out",
         "",
         "* LOADS",
@@ -85,19 +102,15 @@ def deck(codes, vdd, temp):
         ".save p2 p2d delay_out",
         "",
         ".control",
-        f"foreach trim {' '.join(str(code) for code in codes)}",
-        "  alterparam code=$trim",
-        "  reset",
-        "  * reset restores the header's temperature, so the deck's own is set again after it",
-        f"  option temp={temp:g}",
-        f"  tran 0.1n {2 * PERIOD:g}",
-        *[f"  meas tran {edge} when v({node})={vdd / 2:g} {which}" for edge, (node, which) in EDGES.items()],
-        *[f"  echo \"{edge}_code$trim = $&{edge}\"" for edge in EDGES],
-        "  * reset clears ngspice's time account, so it is printed once for each code",
-        "  rusage all",
-        "end",
-        ".endc",
+        f"option temp={temp:g}",
+        f"tran 0.1n {stop:g}",
     ]
+    for index, code in enumerate(codes):
+        lines += [f"meas tran {edge}_code{code} when v({node})={vdd / 2:g} {which}"
+                  for edge, (node, which) in PIN_PHASE.items()]
+        lines += [f"meas tran {edge}_code{code} when v({node})={vdd / 2:g} {which}={index + 2}"
+                  for edge, (node, which) in EDGES.items()]
+    lines += ["rusage all", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -142,8 +155,9 @@ def reading(edges):
 
 def readings(log, codes):
     """A Reading for each code; a missing, failed or absurd time raises."""
-    values = ngspice.measures(log, [f"{edge}_code{code}" for code in codes for edge in EDGES])
-    return {code: reading({edge: values[f"{edge}_code{code}"] for edge in EDGES}) for code in codes}
+    edges = (*EDGES, *PIN_PHASE)
+    values = ngspice.measures(log, [f"{edge}_code{code}" for code in codes for edge in edges])
+    return {code: reading({edge: values[f"{edge}_code{code}"] for edge in edges}) for code in codes}
 
 
 def delays(log, codes):

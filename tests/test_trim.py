@@ -175,3 +175,20 @@ def test_search_picks_on_the_pin(monkeypatch, tmp_path):
     code, table = trim.search(tmp_path)
     assert code == 10
     assert set(table) == set(trim.CODES)
+
+
+def test_code_levels_set_each_bit_in_the_p1_before_its_window():
+    sources = trim.code_levels((8, 3), 1.8)
+    change = trim.CODE_CHANGE + trim.PERIOD
+    assert sources[3] == f"vtrim3 trim3 vss pwl(0 1.8 {change:g} 1.8 {change + 150e-12:g} 0)"
+    assert sources[0] == f"vtrim0 trim0 vss pwl(0 0 {change:g} 0 {change + 150e-12:g} 1.8)"
+    assert 1.6 * trim.PERIOD < change < 2.1 * trim.PERIOD - 10e-9  # inside P1, clear of both edges
+
+
+def test_deck_reads_each_code_in_its_own_gain_phase(monkeypatch):
+    monkeypatch.setattr(trim.ngspice, "includes", lambda *names: "* includes")
+    text = trim.deck((5, 8, 11), 1.8, 27)
+    assert "meas tran p2d_rise_code5 when v(p2d)=0.9 rise=2" in text
+    assert "meas tran window_fall_code11 when v(delay_out)=0.9 fall=4" in text
+    assert "meas tran phase_rise_code8 when v(delay_out)=0.9 rise=1" in text
+    assert "tran 0.1n 4e-07" in text
