@@ -66,11 +66,15 @@ signoff: all
 	signoff run signoff/adc.toml
 
 # The whole check of a landing: tests, then the three configurations side by side, then what stays
-# open. Each run's report is printed whole once all three have finished.
+# open. Each run's report is printed whole once all three have finished. The two small configurations
+# take two cores each, so that the converter's long records are not crowded out.
+CORES := $(shell nproc)
+
 check: test
 	@mkdir -p build/check
 	@status=0; \
-	for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/check/$$config.log 2>&1 & done; \
+	for config in $(CONFIGS); do cores=2; [ $$config = adc ] && cores=$(CORES); \
+		signoff run signoff/$$config.toml -j $$cores > build/check/$$config.log 2>&1 & done; \
 	for config in $(CONFIGS); do wait -n || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff/$$config.toml"; cat build/check/$$config.log; \
 		tail -1 build/check/$$config.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; done; \
