@@ -21,7 +21,7 @@ build/.setup: requirements.txt
 	touch $@
 
 # LEAF NETLISTS
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/stage1/stage1.spice
 
 # xschem comments out the top .subckt card; it is restored so that a deck can include the file by hand.
 build/xschem/%.spice: xschem/%.sch
