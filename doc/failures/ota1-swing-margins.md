@@ -77,9 +77,63 @@ and 64.0 dB at tt, ss_cold and ff_hot and 62.7 dB at the slow-hot point, against
 and 65.7 dB before. The phase margins moved by less than 1 degree and the output common mode stays
 within 10 mV of VCM in ota1_loop.
 
+## Attempts at the tail
+
+The tail's Vds is the summing node's common mode less the Vgs of the LVT pair, so it can be raised
+by a lower tail Vdsat, a lower pair Vgs or a higher summing node. We tried one of each on the
+schematic. Each attempt was judged with `signoff sim signoff/adc.toml stage1_gain --corner ss_cold
+--schematic` (ss_cold and the slow-hot point), with ota1_loop at tt, ss_cold and ff_hot and with
+stage1_settle at ss_cold, all on the schematic. The first line is the drawn design in the same runs.
+
+| Attempt | Tail, ss_cold and slow-hot | Least margin, ss_cold | Least margin, slow-hot | A0 at tt, ss_cold, ff_hot, slow-hot | Output CM in the gain phase, ss_cold and slow-hot | Residue settling, ss_cold |
+|---|---|---|---|---|---|---|
+| Drawn design | 23 and 26 mV | 23 mV (tail) | 26 mV (tail) | 65.1, 64.6, 64.2, 62.8 dB | -5.4 and +8.7 mV | 0.13 mV |
+| Tail units at L = 0.5 um on their own diode | 56 and 65 mV | 46 mV (MPSN) | 38 mV (MPCN) | 64.8, 63.5, 64.5, 62.7 dB | +0.9 and +9.8 mV | 0.17 mV |
+| Input pair doubled, W = 48 um, nf = 8 | 47 and 60 mV | 47 mV (tail) | 43 mV (MNCP) | 66.3, 66.0, 65.2, 64.1 dB | -9.0 and +4.2 mV | two wrong decisions |
+| Summing nodes reset to 0.863 V | 74 and 77 mV | 49 mV (MBP3) | 41 mV (MNCP) | 66.3 dB at ss_cold, 64.4 dB at slow-hot | -12.6 and 0.0 mV | two wrong decisions |
+
+- **Shorter tail.** The eight tail units go to W/L = 8/0.5 and mirror a diode MTD of the same size,
+  fed by a ninth PMOS unit on VBP with a cascode on VCP, as MBP3 and MBP3C feed MBND. This adds
+  20 uA. For this run the tail replica in stage1_gain was set to L = 0.5 um with its gate on the
+  new diode. The tail then keeps 56 mV, but the fold takes more of the top sources' current and
+  the top sources drop from 50 to 46 mV at ss_cold. An operating point of ota1_loop's gain network
+  (ngspice run directly on a copy of the schematic deck) shows why: at ss_cold a tail unit carries 15.9 uA,
+  where the diode carries 18.8 uA and a unit of the drawn design 17.2 uA. The same operating
+  point rules out shortening the units on MB0 without their own diode, which gave 22.4 uA a unit
+  at the slow-hot point and put the output common mode 45 mV below VCM. The gain-phase margins stay
+  at 90 degrees or more, the hold and common-mode margins within 2 degrees of the drawn design's,
+  and settling at the slow-hot point is 0.015 mV.
+- **Wider pair.** Doubling the pair raises the tail's margin by 24 mV at ss_cold and 34 mV at the
+  slow-hot point and A0 by 1.0 to 1.4 dB. The loop crossing stays within 4 % (242.7 against
+  251.7 MHz at ss_cold, 120.2 against 119.7 MHz at the slow-hot point), the gain-phase margins
+  are 89 degrees or more, and the hold and common-mode margins move by less than 1 degree.
+  The tail still keeps only 47 mV at ss_cold. In stage1_settle at ss_cold two of the sub-ADC's
+  decisions come out wrong, so residue_settling reads 1000 mV there, and the slow-hot point
+  settles to 0.014 mV.
+- **Higher summing node.** A divider from VREFP to VCM inside mdac1 (res_high_po_0p35 of L = 40 and
+  10 um, with 800 fF of MIM to ground) sets the bottom-plate switches at 0.863 V, and draws
+  5.4 uA from VREFP into VCM at ss. The tail gains 51 mV. ota1_loop returns the summing nodes to
+  VCM through its inductors, so it cannot see this change. Its A0 and output common mode above
+  come from copies of the two decks that signoff wrote for ss_cold and the slow-hot point, with
+  those inductors returned to 0.863 V, run in ngspice directly (phase margin 95 and 108 degrees, tt and ff_hot not run). The
+  output common mode moves to 12.6 mV below VCM at ss_cold, and stage1_settle at ss_cold again
+  gives two wrong decisions.
+
+We did not trace the wrong decisions of the second and third attempts. stage1_settle's held-output
+error at ss_cold is -0.74 % and -0.62 % there, against -0.68 % in the drawn design.
+
+None of the attempts meets 50 mV at either point, and no tail attempt can. With the tail out of
+the count, the schematic's least margin is 48.5 mV at ss_cold (MBP3, a PMOS bias unit) and 38 mV at
+the slow-hot point (the PMOS cascode), and the extracted ota1 gives 46 and 43 mV. The drawn design
+is unchanged.
+
+## What stays open
+
 The rows ota1_swing_margin and ota1_swing_margin_slow_hot still stand open, for these reasons:
 
-- The tail keeps 22 to 24 mV. It needs a wider input pair or a higher summing-node common mode.
+- The tail keeps 22 to 24 mV on the extracted ota1. The shorter tail on its own diode is the best
+  of the three attempts, at 1.1 dB of A0 at ss_cold and 20 uA. It is worth drawing once the bias
+  windows below are widened, with the top sources retuned for its lower unit current.
 - The PMOS cascode and the PMOS bias units keep 43 to 48 mV, since the bias grows faster with
   temperature than Vdsat does. A cascoded reference diode for MB0 and wider cascodes would widen
   the windows, at the price of redrawing the unit array and the PMOS row.
