@@ -174,7 +174,11 @@ the tail's, which the input common mode sets, except at ff_hot, where the sinks 
 cascodes and sources, the PMOS cascode keeps 43 mV and the NMOS cascode 49 mV at the slow-hot
 point, where the NMOS cascode was 113 mV into triode before. The gain rows at ±0.6 V and the
 margin rows stand in signoff/pending, and the failure notes on ota1's swing margins and on
-stage 1's gain at the edges give the attempts and what is still unexplained.
+stage 1's gain at the edges give the attempts and what is still unexplained. Three attempts at the
+tail on the schematic (a shorter tail on its own diode, a doubled input pair, and summing nodes
+reset to 0.863 V) raised it to 47 to 77 mV, but none is drawn, since the PMOS bias units and the
+PMOS cascode still keep less than 50 mV on the schematic (48.5 mV at ss_cold, 38 mV at the slow-hot
+point).
 
 ## The model
 
