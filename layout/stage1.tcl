@@ -979,6 +979,16 @@ proc draw_boot_switch {} {
     strip MPASS 0 12.05
     strip MHOLD 0 12.05
 
+    # DELAY CAPACITOR
+    # MDC has a well of its own on VDD, left of the TOP well and 1.3 um clear of it and of the
+    # left cell edge.
+    transistor MDC pfet_01v8 2.85 9.85 1.9 2 1 bottom
+    rect nwell 1.3 9.3 4.4 12.75
+    tap n 1.6 4.1 12.3 1
+    rect m1 1.66 12.3 4.04 [expr {$height - 1.0}]
+    strip MDC 0 [expr {$height - 1.0}]
+    strip MDC 1 [expr {$height - 1.0}]
+
     # TRACKS
     foreach {net y} {VOUT1 5.10 VOUT 5.52 VIN 5.94 BOT 6.36 CKB 6.78 CK 7.20 GATE 7.62 NPASS 8.04
             TOP 8.46 VDDTIE 8.88 BOTG 9.30} {
@@ -1011,6 +1021,18 @@ proc draw_boot_switch {} {
     riser MDP 0 BOTG
     strip MDP 1 [expr {$height - 1.0}]
     gate MDP CK
+
+    # MDC's gate joins the BOTG track on metal1, which drops to y = 8.88 under MPASS because
+    # the contacts of MPASS start at y = 9.5.
+    lassign [lindex [device MDC gates] 0] x y1 y2
+    set y [track_y BOTG]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $y2
+    local_contact $x $y {0.29 0.26}
+    hwire m1 $y [expr {$x - 0.13}] 7.03 0.26
+    vwire m1 6.9 8.75 [expr {$y + 0.13}] 0.26
+    hwire m1 8.88 6.77 8.43 0.26
+    vwire m1 8.3 8.75 [expr {$y + 0.13}] 0.26
+    reach BOTG 8.3
 
     # SWITCHES
     riser MIN 0 BOT

@@ -145,3 +145,13 @@ C {lab_pin.sym} 880 400 0 0 {name=l52 lab=CK}
 C {lab_pin.sym} 920 430 0 0 {name=l53 lab=NPASS}
 C {lab_pin.sym} 920 400 0 0 {name=l54 lab=TOP}
 T {pulls MPASS gate to VDD as CK falls, so MPASS stops feeding GATE while it is discharged} 940 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MDC L=2 W=1.9 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 1180 400 0 0 {name=l56 lab=BOTG}
+C {lab_pin.sym} 1220 430 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 1220 400 0 0 {name=l58 lab=VDD}
+T {holds BOTG against the CK edges, which reach it through the gates of MDN and MDP. Its 3.8 um2 of gate, over twice that of MBOT, is the most that fits beside the TOP well. A PMOS in its own well on VDD stays inverted while BOTG is low, where the falling edge kicks hardest} 1240 440 0 0 0.2 0.2 {}
