@@ -229,8 +229,9 @@ the row stands in ``signoff/pending``.
      - major
      - MVDD lifts MPASS's gate to VDD as P1 falls, MBOT follows a delayed copy of CKB from a slow
        local inverter so that it holds BOT until GATE is up, and MPROT is wider than MOFF. The delayed
-       phase's own inverter is kicked past the rails by the clock edges (2.05 V on MDP at tt, 2.27 V
-       at ff_hot), which stays open.
+       phase is loaded by MDC, a PMOS capacitor on VDD, so that the clock edges no longer kick it
+       past the rails (1.91 V at tt). At ff_hot every device that an edge reaches still passes the
+       1.98 V supply, by up to 0.11 V on MON, which stays open.
      - ``boot_edges`` at every corner: the largest stress of every device against the kit's 1.95 V
        (the supply at ff_hot) and the margin from turn-off to P2.
    * - 29

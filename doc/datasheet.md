@@ -288,28 +288,29 @@ between VIN and GATE while P1 is high. As P1 falls, MVDD lifts the gate of the p
 VDD, so that MOFF and MPROT can discharge GATE without draining CB. The bottom plate of CB is
 grounded by MBOT, which follows a copy of P1B delayed by a small local inverter (MDN and MDP). MBOT
 therefore keeps the plate grounded while GATE charges as P1 rises, and grounds it as P1 falls only
-once MIN is off.
+once MIN is off. MDC, a PMOS capacitor on VDD, loads the delayed phase so that the clock edges that
+reach it through the inverter's gates stay within about 0.08 V of the rails.
 
 boot_edges runs the extracted stage 1 from clock_gen with one input at 0.5 V and the other at 1.1 V,
 and reads every device of both switches over two periods. The rating is the kit's range for its
 1.8 V devices, 1.95 V between any two terminals (SkyWater SKY130 PDK documentation, Device Details).
 At ff_hot the supply itself is 1.98 V, and there the row asks for no more than the supply. These
 figures come from `signoff sim signoff/adc.toml boot_edges --corner CORNER` on the tree of commit
-aaa3c8e:
+2621fc8:
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| Largest stress between two terminals, and its device | 1.95 V (1.98 V at ff_hot) | 1.85 V (MON) | 2.05 V (MDP) | 2.27 V (MDP) |
-| Switch off before P2 reaches 10 % of VDD | at least 0.25 ns | 1.66 ns | 1.10 ns | 0.86 ns |
-| Lowest TOP while P2 is high | printed | 1.43 V | 1.62 V | 1.80 V |
-| Lowest drive (GATE above the lower channel end) in the last 20 ns of track | printed | 1.31 V | 1.41 V | 1.48 V |
-| Lowest BOT | printed | -0.23 V | -0.15 V | -0.13 V |
-| Forward bias of the TOP well | printed (the kit allows 0.1 V) | 0.36 V | 0.32 V | 0.35 V |
+| Largest stress between two terminals, and its device | 1.95 V (1.98 V at ff_hot) | 1.81 V (MPROT) | 1.91 V (MON) | 2.09 V (MON) |
+| Switch off before P2 reaches 10 % of VDD | at least 0.25 ns | 1.67 ns | 1.10 ns | 0.86 ns |
+| Lowest TOP while P2 is high | printed | 1.44 V | 1.62 V | 1.80 V |
+| Lowest drive (GATE above the lower channel end) in the last 20 ns of track | printed | 1.30 V | 1.40 V | 1.47 V |
+| Lowest BOT | printed | -0.11 V | -0.11 V | -0.11 V |
+| Forward bias of the TOP well | printed (the kit allows 0.1 V) | 0.25 V | 0.29 V | 0.33 V |
 
 The first switch gave 2.11 V at ss_cold and 2.43 V at ff_hot, with TOP down to 0.88 V at ss_cold
-after P1 fell. The rows at tt and ff_hot are still missed, because each CK edge kicks the delayed
-phase past the rails through the inverter's own gates. The failure note on the boot switch edges
-gives each attempt.
+after P1 fell. The row at ff_hot is still missed. There, every device that a clock edge reaches
+sees up to 0.11 V more than the 1.98 V supply, and P1B itself reaches 2.02 V. The failure note on
+the boot switch edges gives each attempt.
 
 ## Input above Nyquist
 
