@@ -61,8 +61,10 @@ The attempts were run with the same deck, on the schematic except where the extr
 9. MDC at 2.2/2 um. On the schematic the largest stress was 1.948 V at tt (MPASS, gate-drain) and
    1.948 V at ss_cold (MPROT, drain-source). The lowest BOT rose to -0.135 V at tt and -0.098 V at
    ss_cold, since BOTG now falls more slowly as P1 rises.
-10. MDC at 1.9/2 um, the largest that fits in a well on VDD beside the TOP well, drawn. This size
-    was simulated on the extracted stage 1 only, with the figures below.
+10. MDC at 1.9/2 um, the largest that fits in a well on VDD beside the TOP well, drawn. On the
+    schematic the largest stress was 1.948 V at tt (MPASS, gate-drain), 1.949 V at ss_cold (MPROT,
+    drain-source) and 2.141 V at ff_hot (MON), with MDP at 1.845, 1.655 and 2.035 V. The schematic
+    leaves MPASS and MPROT within 2 mV of the rating, and the extracted stage 1 below keeps 40 mV.
 
 ## The kick on BOTG
 
