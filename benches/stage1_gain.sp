@@ -62,44 +62,27 @@ rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 * DAC SELECTION
-* In place of the comparators and dac_logic, the bench selects the DAC 10 ns into the gain phase,
-* about when dac_logic does after the delayed phase, and releases it as CLK falls.
-va a_src 0 pwl(0 0 1310n 0 1310.15n {vdd} 1350n {vdd} 1350.15n 0 1410n 0 1410.15n {vdd}
-+ 1450n {vdd} 1450.15n 0 1510n 0 1510.15n {vdd} 1550n {vdd} 1550.15n 0 1610n 0 1610.15n {vdd}
-+ 1650n {vdd} 1650.15n 0 2110n 0 2110.15n {vdd} 2150n {vdd} 2150.15n 0 2210n 0 2210.15n {vdd}
-+ 2250n {vdd} 2250.15n 0 2310n 0 2310.15n {vdd} 2350n {vdd} 2350.15n 0 2710n 0 2710.15n {vdd}
-+ 2750n {vdd} 2750.15n 0 2810n 0 2810.15n {vdd} 2850n {vdd} 2850.15n 0 2910n 0 2910.15n {vdd}
-+ 2950n {vdd} 2950.15n 0)
-vab ab_src 0 pwl(0 {vdd} 1310n {vdd} 1310.15n 0 1350n 0 1350.15n {vdd} 1410n {vdd} 1410.15n 0
-+ 1450n 0 1450.15n {vdd} 1510n {vdd} 1510.15n 0 1550n 0 1550.15n {vdd} 1610n {vdd} 1610.15n 0
-+ 1650n 0 1650.15n {vdd} 2110n {vdd} 2110.15n 0 2150n 0 2150.15n {vdd} 2210n {vdd} 2210.15n 0
-+ 2250n 0 2250.15n {vdd} 2310n {vdd} 2310.15n 0 2350n 0 2350.15n {vdd} 2710n {vdd} 2710.15n 0
-+ 2750n 0 2750.15n {vdd} 2810n {vdd} 2810.15n 0 2850n 0 2850.15n {vdd} 2910n {vdd} 2910.15n 0
-+ 2950n 0 2950.15n {vdd})
-vb b_src 0 pwl(0 0 1710n 0 1710.15n {vdd} 1750n {vdd} 1750.15n 0 1810n 0 1810.15n {vdd}
-+ 1850n {vdd} 1850.15n 0 1910n 0 1910.15n {vdd} 1950n {vdd} 1950.15n 0 2010n 0 2010.15n {vdd}
-+ 2050n {vdd} 2050.15n 0 2410n 0 2410.15n {vdd} 2450n {vdd} 2450.15n 0 2510n 0 2510.15n {vdd}
-+ 2550n {vdd} 2550.15n 0 2610n 0 2610.15n {vdd} 2650n {vdd} 2650.15n 0 3010n 0 3010.15n {vdd}
-+ 3050n {vdd} 3050.15n 0 3110n 0 3110.15n {vdd} 3150n {vdd} 3150.15n 0 3210n 0 3210.15n {vdd}
-+ 3250n {vdd} 3250.15n 0)
-vbb bb_src 0 pwl(0 {vdd} 1710n {vdd} 1710.15n 0 1750n 0 1750.15n {vdd} 1810n {vdd} 1810.15n 0
-+ 1850n 0 1850.15n {vdd} 1910n {vdd} 1910.15n 0 1950n 0 1950.15n {vdd} 2010n {vdd} 2010.15n 0
-+ 2050n 0 2050.15n {vdd} 2410n {vdd} 2410.15n 0 2450n 0 2450.15n {vdd} 2510n {vdd} 2510.15n 0
-+ 2550n 0 2550.15n {vdd} 2610n {vdd} 2610.15n 0 2650n 0 2650.15n {vdd} 3010n {vdd} 3010.15n 0
-+ 3050n 0 3050.15n {vdd} 3110n {vdd} 3110.15n 0 3150n 0 3150.15n {vdd} 3210n {vdd} 3210.15n 0
-+ 3250n 0 3250.15n {vdd})
-vm m_src 0 pwl(0 0 310n 0 310.15n {vdd} 350n {vdd} 350.15n 0 410n 0 410.15n {vdd} 450n {vdd}
-+ 450.15n 0 510n 0 510.15n {vdd} 550n {vdd} 550.15n 0 610n 0 610.15n {vdd} 650n {vdd} 650.15n 0
-+ 710n 0 710.15n {vdd} 750n {vdd} 750.15n 0 810n 0 810.15n {vdd} 850n {vdd} 850.15n 0 910n 0
-+ 910.15n {vdd} 950n {vdd} 950.15n 0 1010n 0 1010.15n {vdd} 1050n {vdd} 1050.15n 0 1110n 0
-+ 1110.15n {vdd} 1150n {vdd} 1150.15n 0 1210n 0 1210.15n {vdd} 1250n {vdd} 1250.15n 0)
-ra a_src a 200
-rab ab_src ab 200
-rb b_src b 200
-rbb bb_src bb 200
-rm m_src m 200
+* In place of the comparators, the bench sets dac_logic's decision in each track phase and raises
+* both valid inputs 10 ns into the gain phase, about when the comparators do after the delayed
+* phase. dac_logic then releases the DAC as P2 falls, after the residue is read. A DAC released as
+* CLK falls would disturb the residue at the instant it is read.
+vhi hi_src 0 pwl(0 0 1255n 0 1255.15n {vdd} 1655n {vdd} 1655.15n 0 2055n 0 2055.15n {vdd}
++ 2355n {vdd} 2355.15n 0 2655n 0 2655.15n {vdd} 2955n {vdd} 2955.15n 0)
+vhib hib_src 0 pwl(0 0 200n {vdd} 1255n {vdd} 1255.15n 0 1655n 0 1655.15n {vdd} 2055n {vdd}
++ 2055.15n 0 2355n 0 2355.15n {vdd} 2655n {vdd} 2655.15n 0 2955n 0 2955.15n {vdd})
+vlo lo_src 0 pwl(0 0 200n {vdd} 1655n {vdd} 1655.15n 0 2055n 0 2055.15n {vdd} 2355n {vdd}
++ 2355.15n 0 2655n 0 2655.15n {vdd} 2955n {vdd} 2955.15n 0)
+vlob lob_src 0 pwl(0 0 1655n 0 1655.15n {vdd} 2055n {vdd} 2055.15n 0 2355n 0 2355.15n {vdd}
++ 2655n {vdd} 2655.15n 0 2955n 0 2955.15n {vdd})
+vvalid valid_src 0 pulse(0 {vdd} 310n 150p 150p 44.85n 100n)
+rhi hi_src hi 200
+rhib hib_src hib 200
+rlo lo_src lo 200
+rlob lob_src lob 200
+rvalid valid_src valid 200
+xdac hi hib lo lob valid valid p2 a ab b bb m vdd vss dac_logic
 
-* STAGE 1 WITHOUT ITS SUB-ADC, AND STAGE 2
+* STAGE 1 WITHOUT ITS COMPARATORS, AND STAGE 2
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_gen
 xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ibd vdd vss bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ref_ladder
