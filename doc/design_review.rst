@@ -212,7 +212,7 @@ the row stands in ``signoff/pending``.
        the sinks at 0.3 V and no bench went beyond ±0.58 V.
      - major
      - ``stage1_gain`` drives stage 1 (boot switches, mdac1, ota1 and its bias, stage 2 as load)
-       through residues of ±0.1, ±0.6 and ±0.72 V with the DAC selected from the bench, and with the
+       through residues of ±0.1, ±0.6 and ±0.72 V with the DAC selected through dac_logic, and with the
        input common mode at VCM and 0.1 V either way. It prints the gain at each level against the
        gain at ±0.1 V and the least Vds above Vdsat of every device class of ota1. At ±0.72 V the
        NMOS cascode was 113 mV into triode at the slow-hot point. The VCN diode is now 1/0.6, the

@@ -47,10 +47,10 @@ wall time and 128 minutes of user CPU.
 
 Two benches changed after that run. With the new cascode bias of ota1, the reworked stage1_settle
 took 128, 138 and 120 s at tt, ss_cold and ff_hot in `signoff run` on signoff/stage1.toml, and
-143 s at the slow-hot point in `signoff sim` on signoff/adc.toml. In `signoff sim` runs, the new
-stage1_gain took 317, 277, 287 and 232 s at tt, ss_cold, ff_hot and the slow-hot point at its own
-reltol of 1e-5 (113 to 128 s at 1e-4). `signoff sim` also runs the slow-hot rows at the corner
-it is given, so a run at tt or ff_hot simulates a second point at 105 C.
+143 s at the slow-hot point in `signoff sim` on signoff/adc.toml. In `signoff sim` runs,
+stage1_gain, with its DAC now driven through dac_logic, took 243, 266, 208 and 228 s at tt,
+ss_cold, ff_hot and the slow-hot point at its own reltol of 1e-5. `signoff sim` also runs the
+slow-hot rows at the corner it is given, so a run at tt or ff_hot simulates a second point at 105 C.
 ## Input above Nyquist
 
 `make record-subsampling` runs the transistor record with its input at 14.9 MHz, in the third

@@ -152,29 +152,32 @@ from .noise, because ngspice has no periodic noise analysis.
 
 The sub-ADC's 60 mV threshold budget takes stage 1's residue to ±0.72 V, so one output of ota1
 reaches 0.44 V and the other 1.16 V. stage1_gain drives the boot switches, mdac1 and ota1 with its
-bias, with stage 2 as the load and the DAC selected from the bench, through residues of ±0.1, ±0.6
-and ±0.72 V at both decisions, with the input common mode at VCM and 0.1 V either way. It prints
-the gain at each level against the gain at ±0.1 V, and the least Vds above Vdsat of every device
-class of ota1, read from replica devices that copy the node voltages of the extracted ota1.
+bias, with stage 2 as the load, through residues of ±0.1, ±0.6 and ±0.72 V at both decisions, with
+the input common mode at VCM and 0.1 V either way. The bench sets the decision of a dac_logic cell,
+which closes the DAC 10 ns into the gain phase and releases it as P2 falls, as in stage 1. It
+prints the gain at each level against the gain at ±0.1 V, read as CLK falls, and the least Vds
+above Vdsat of every device class of ota1, read from replica devices that copy the node voltages
+of the extracted ota1.
 
 We moved the cascode bias of ota1 so that the sinks and the top sources give up headroom to the
 cascodes: the VCN diode is now W/L = 1/0.6, the VCP diode 1.5/0.5, and the top sources' fingers
-7.8 um wide, which keeps the output common mode where it was. Figures from `signoff sim` on
-signoff/adc.toml, ota1 extracted, input common mode at VCM, with the boot switch as it was before
-the rework described below (the README gives the same rows from the CI run, after it):
+7.8 um wide, which keeps the output common mode where it was. Figures from `signoff sim
+signoff/adc.toml stage1_gain --corner CORNER` at tt, ss_cold and ff_hot (the slow-hot point comes
+with ss_cold), ota1 extracted, input common mode at VCM:
 
 | Figure | Limit (own row) | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|---|
-| Gain at ±0.6 V against ±0.1 V, worse polarity | at most 0.1 % | 0.062 % | 0.185 % | 0.005 % | 0.185 % |
-| Gain at ±0.72 V against ±0.1 V, worse polarity | at most 0.3 % | 0.137 % | 0.193 % | 0.094 % | 0.267 % |
-| Least Vds above Vdsat at ±0.72 V, any device | at least 50 mV (ss_cold and slow-hot) | 48 mV | 22 mV | 41 mV | 24 mV |
+| Gain at ±0.6 V against ±0.1 V, worse polarity | at most 0.1 % | 0.008 % | 0.006 % | 0.012 % | 0.027 % |
+| Gain at ±0.72 V against ±0.1 V, worse polarity | at most 0.3 % | 0.013 % | 0.011 % | 0.022 % | 0.057 % |
+| Least Vds above Vdsat at ±0.72 V, any device | at least 50 mV (ss_cold and slow-hot) | 43 mV | 19 mV | 41 mV | 19 mV |
 
-The deck runs at reltol 1e-5, and its gain figures then repeat within 0.04 %. The least margin is
-the tail's, which the input common mode sets, except at ff_hot, where the sinks keep 41 mV. Of the
-cascodes and sources, the PMOS cascode keeps 43 mV and the NMOS cascode 49 mV at the slow-hot
-point, where the NMOS cascode was 113 mV into triode before. The gain rows at ±0.6 V and the
-margin rows stand in signoff/pending, and the failure notes on ota1's swing margins and on
-stage 1's gain at the edges give the attempts and what is still unexplained.
+The deck runs at reltol 1e-5. Every gain error is a compression, and the gain rows are met. The
+least margin is the tail's, which the input common mode sets, except at ff_hot, where the sinks keep
+41.5 mV. Of the cascodes and sources, the PMOS cascode keeps 49 mV and the NMOS cascode 49.5 mV at
+the slow-hot point, where the NMOS cascode was 113 mV into triode before. The margin rows stand in
+signoff/pending. The failure note on ota1's swing margins gives their attempts, and the one on stage
+1's gain at the edges explains why an earlier deck, which released the DAC as CLK fell, read up to
+0.38 % of excess gain.
 
 ## The model
 
