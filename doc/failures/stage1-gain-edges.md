@@ -21,10 +21,10 @@ The CI run of the merged tree, on the extracted ota1, gave:
 | Gain at +-0.72 V against +-0.1 V, worse polarity | 0.140 % | 0.376 % | 0.096 % | 0.266 % |
 
 At ss_cold the slope between the two inputs of the reference pair was 1.9913, and between 0.35 and
-0.6 V of input it was 1.9997. The stage seemed to have 0.2 to 0.35 % more gain between 0.1 and
-0.6 V of residue than around zero, which ota1's compression cannot give. Before the rework of the
-boot switch the same figure was 0.185 % at ss_cold. At reltol 1e-4 the two polarities had been up
-to 0.26 % apart, and the deck has run at 1e-5 since.
+0.6 V of input it was 1.9997. The stage seemed to have 0.2 to 0.35 % more gain between 0.1 and 0.6 V
+of residue than around zero, which ota1's compression cannot give. Before the rework of the boot
+switch the same figure was 0.185 % at ss_cold. At reltol 1e-4 the two polarities had been up to
+0.26 % apart, and the deck has run at 1e-5 since.
 
 ## Cause
 
@@ -41,19 +41,21 @@ only saved vectors, showed this at D = +1:
 | Residue change until P2E crosses mid-supply, 0.59 ns later | -12.1 mV | -12.8 mV | -10.5 mV | -10.4 mV |
 
 The release transient differs from level to level, so the reference pair and the outer levels were
-read at different points of it. A read taken in the middle of a fast transient also explains why the
-figure moved with reltol and with the netlist. The probed copy read 0.338 % where the product deck
-read 0.349 %.
+read at different points of it. A read taken in the middle of a fast transient would also explain
+why the figure moved with reltol and with the netlist. The probed copy read 0.338 % where the
+product deck read 0.349 %.
 
 With the DAC held through the read (the same probed copy, with the DAC driven as described under
 Fix), the C1 bottom plates are 0.6000 V apart, the summing nodes 0.05 to 0.49 mV, which is ota1's
 static error, and the flip switches carry no current.
 
-The growth from 0.19 to 0.35 % with the boot switch's rework is explained by the first boot switch.
-With the bench corrected, the first boot switch gives -0.20 % at +-0.6 V at ss_cold. Its sample at
-0.25 V of input, taken just after the one at 0.35 V, came out 0.47 mV lower than with the reworked
-switch. The first switch therefore had a real gain error of about -0.2 %, which hid part of the
-+0.35 % of the old read. The reworked switch removed that error, and the artefact was left alone.
+The growth from 0.19 to 0.35 % with the boot switch's rework is explained by the first boot switch,
+whose netlist from before the rework was put into the probed copy in place of the present one. With
+the bench corrected, the first boot switch gives -0.20 % at +-0.6 V at ss_cold. The residue of its
+conversion at 0.25 V of input, just after the one at 0.35 V, came out 0.47 mV lower than with the
+reworked switch, and 0.45 mV of that was already on the summing nodes before the DAC closed. The
+first switch therefore had a real gain error of about -0.2 %, which hid part of the +0.35 % of the
+old read. The reworked switch removed that error, and only the artefact remained.
 
 ## Runs
 
@@ -79,14 +81,14 @@ or with ideal switches was needed once the DAC release was found, and none was m
 
 ## Fix
 
-The bench now sets the decision of a dac_logic cell in each track phase and raises both of its
-valid inputs 10 ns into the gain phase. dac_logic takes P2 as its phase, as in stage 1, so the DAC
-is released as P2 falls, after the read. No circuit was changed. The rows stage1_gain_06,
+The bench now sets the decision of a dac_logic cell in each track phase and raises both of its valid
+inputs 10 ns into the gain phase. dac_logic takes P2 as its phase, as in stage 1, so the DAC is
+released as P2 falls, after the read. No circuit was changed. The rows stage1_gain_06,
 stage1_gain_06_slow_hot and stage1_gain_072 left signoff/pending.
 
 Figures of the corrected bench from `signoff sim signoff/adc.toml stage1_gain --corner CORNER --out
-build/gfix_CORNER`, ota1 extracted. The gain errors are now negative at every point, which is
-ota1's compression:
+build/gfix_CORNER`, ota1 extracted. The gain errors are now negative at every point, which is ota1's
+compression:
 
 | Figure | Limit | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|---|
@@ -107,5 +109,5 @@ NMOS cascodes keep 49 and 49.5 mV. Both margin rows stay in signoff/pending with
 ## Still open
 
 With the DAC held, the residue of the probed copy still moves by up to 0.88 mV at ss_cold and
-1.75 mV at the slow-hot point between CLK falling and P2E crossing mid-supply. That movement comes with P2E's own
-edge, and we have not checked how much of it reaches the sample of stage 2.
+1.75 mV at the slow-hot point between CLK falling and P2E crossing mid-supply. That movement comes
+with P2E's own edge, and we have not checked how much of it reaches the sample of stage 2.
