@@ -109,5 +109,12 @@ NMOS cascodes keep 49 and 49.5 mV. Both margin rows stay in signoff/pending with
 ## Still open
 
 With the DAC held, the residue of the probed copy still moves by up to 0.88 mV at ss_cold and
-1.75 mV at the slow-hot point between CLK falling and P2E crossing mid-supply. That movement comes
-with P2E's own edge, and we have not checked how much of it reaches the sample of stage 2.
+1.75 mV at the slow-hot point between CLK falling and P2E crossing mid-supply. In a probed copy of
+the corrected deck at the slow-hot point, with the waveforms written out, the residue is still
+within 1 uV of its value at the read 1 ns before it. It starts to move about 0.55 ns after CLK
+falls, with the edges of P2E and P2EB, which cross within 20 ps of each other. By the time P2E has
+fallen to 1.3 V, near where the bottom-plate switch of stage 2 opens, it has moved by 0.16 to
+1.03 mV, and the largest moves are at 0.6 and 0.72 V of residue. Stage 2's comparators latch on P2EB,
+and with them held in reset it moved by 0.11 to 0.66 mV. Part of the move is therefore their kick
+and part comes from the clock edges. We have not found how much of it stage 2 keeps in its sample,
+which a bench reading stage 2's own charge would show.
