@@ -119,18 +119,22 @@ record-short-delay: all
 	signoff sim build/short_delay.toml adc_record --corner tt
 
 # The transistor record with its input in the third Nyquist zone, fitted at its 4.9 MHz alias, at each
-# corner beside the model, then stage 1's residue against the ideal one of the same sine. Set
-# SUBSAMPLING_CORNERS to run fewer.
+# corner beside the model, then stage 1's residue against the ideal one of the same sine. The corners
+# run side by side; set SUBSAMPLING_CORNERS to run fewer.
 SUBSAMPLING_FREQUENCY ?= 14.9e6
 SUBSAMPLING_CORNERS ?= tt ss_cold ff_hot
 
 record-subsampling: all
 	sed -e 's/^name = "adc"/name = "subsampling"/' \
 		-e 's/oroval.record"/oroval.record --frequency $(SUBSAMPLING_FREQUENCY)"/' signoff/adc.toml > build/subsampling.toml
-	@for corner in $(SUBSAMPLING_CORNERS); do \
-		signoff sim build/subsampling.toml adc_record --corner $$corner || exit 1; \
-		$(PYTHON) -m oroval.sampling build/signoff/subsampling.sim.adc_record/spec/adc_record/$$corner/residue.txt \
-			--frequency $(SUBSAMPLING_FREQUENCY) || exit 1; done
+	@mkdir -p build/subsampling; status=0; \
+	for corner in $(SUBSAMPLING_CORNERS); do \
+		signoff sim build/subsampling.toml adc_record --corner $$corner --out build/subsampling/$$corner \
+			> build/subsampling/$$corner.log 2>&1 & done; \
+	for corner in $(SUBSAMPLING_CORNERS); do wait -n || status=1; done; \
+	for corner in $(SUBSAMPLING_CORNERS); do cat build/subsampling/$$corner.log; \
+		$(PYTHON) -m oroval.sampling build/subsampling/$$corner/spec/adc_record/$$corner/residue.txt \
+			--frequency $(SUBSAMPLING_FREQUENCY) || status=1; done; exit $$status
 
 # Supply power of each block at tt, from 20 conversions with current probes in a copy of adc_core
 power-blocks: all

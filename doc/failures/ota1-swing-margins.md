@@ -137,3 +137,8 @@ The rows ota1_swing_margin and ota1_swing_margin_slow_hot still stand open, for 
 - The PMOS cascode and the PMOS bias units keep 43 to 48 mV, since the bias grows faster with
   temperature than Vdsat does. A cascoded reference diode for MB0 and wider cascodes would widen
   the windows, at the price of redrawing the unit array and the PMOS row.
+
+The attempts above ran on the stage1_gain deck that released the DAC as CLK fell. With the DAC held
+until P2 falls, as the failure note on stage 1's gain at the edges describes, the extracted ota1
+keeps 19.2 mV at ss_cold and 19.3 mV at the slow-hot point, both on the tail (`signoff sim
+signoff/adc.toml stage1_gain` at each point). The attempts were not rerun on that deck.
