@@ -202,10 +202,10 @@ the row stands in ``signoff/pending``.
      - major
      - subadc_threshold holds every comparator group, clocked as in adc_core. Their kick took the
        systematic error past 5 mV at ss_cold, so stage 1's thresholds now come from a string of their
-       own (stage1_ladder) with 450 fF on its two taps. The comparator's own kick still leaves
-       +5.5 mV at ff_hot.
+       own (stage1_ladder) with 450 fF on its two taps. The comparator's own kick, whose balance
+       moves with the corner, still leaves +7.5 and -7.5 mV at ss_cold.
      - ``subadc_threshold``: 30 seeded samples at tt, and rows ``threshold_systematic_upper`` and
-       ``threshold_systematic_lower`` at every corner (the lower one pending at ff_hot).
+       ``threshold_systematic_lower`` at every corner (both pending at ss_cold).
    * - 27
      - ota1 was never driven to the edges of its swing. The sub-ADC's 60 mV threshold budget takes
        the residue to ±0.72 V (0.44 V on one output at 1.62 V), where the NMOS cascode's bias leaves
@@ -217,8 +217,9 @@ the row stands in ``signoff/pending``.
        gain at ±0.1 V and the least Vds above Vdsat of every device class of ota1. At ±0.72 V the
        NMOS cascode was 113 mV into triode at the slow-hot point. The VCN diode is now 1/0.6, the
        VCP diode 1.5/0.5 and the top-source fingers 7.8 um, which leaves both cascodes 43 to 49 mV
-       there at 4.5 dB of open-loop gain. The tail (22 mV, set by the input common mode) keeps the
-       margin rows open.
+       there at 4.5 dB of open-loop gain. The gain rows are met. The tail (19 mV, set by the input
+       common mode) keeps the margin rows open after three attempts on the schematic, which the
+       failure note on ota1's swing margins gives.
      - ``stage1_gain`` at every corner and at the slow-hot point: rows ``stage1_gain_06``,
        ``stage1_gain_072``, ``ota1_swing_margin`` and their slow-hot rows.
    * - 28
@@ -238,7 +239,7 @@ the row stands in ``signoff/pending``.
      - ``stage1_settle`` measured one step of 440 mV from a DC input, with trim code 8 at every
        corner and the decisions never checked.
      - minor
-     - Four measured conversions, each after a sample at the opposite extreme: inputs of ±0.16 V,
+     - Four measured conversions, each after a sample at the opposite extreme: inputs of ±0.17 V,
        just beyond the thresholds, and ±0.6 V. P2D runs at the code nearest 25 % at each corner, and
        a wrong decision forces a failing figure. Each residue is compared with its own value at the
        end of a 250 ns gain phase.
@@ -257,8 +258,9 @@ the row stands in ``signoff/pending``.
      - The record takes its input frequency in any Nyquist zone and is fitted at its alias. Stage 1's
        residue is compared with the ideal residue of the same sine at a fitted instant, which sets
        the sampling network's own share apart from where 100 samples fall on the code grid. At
-       14.9 MHz no corner lost more than 1 dB (-0.93 dB at ss_cold), and stage 1's own sampling
-       error stayed near 0.05 LSB rms, so the sampling network was left as it is. The model's
+       14.9 MHz no corner lost more than 1 dB (-0.57 dB at ss_cold with the final boot switch), and
+       stage 1's own sampling error stayed near 0.05 LSB rms, so the sampling network was left as
+       it is. The model's
        frequency term from a block simulation is not built yet.
      - ``make record-subsampling`` at tt, ss_cold and ff_hot, results in the datasheet.
    * - 32
@@ -314,7 +316,7 @@ the row stands in ``signoff/pending``.
      - minor
      - The error arises inside one gain phase, after the DAC step only. A tail of about 7 ns that
        carries about 5 % of the step follows a 10 mV common-mode excursion from the DAC edge. It
-       leaves 0.32 mV against the 1.2 mV limit and is not mended.
+       leaves 0.31 mV against the 1.2 mV limit and is not mended.
      - ``stage1_settle`` at ss_cold.
    * - 41
      - In power-down, 43 flops clocked at 10 MHz add about 28 uW, which a record that runs the logic

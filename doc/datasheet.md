@@ -131,25 +131,23 @@ the gain phase. The record reads P2 to P2D in three periods near its end and pri
 
 | Corner | Code | P2 to P2D in adc_core | Trim deck | Difference |
 |---|---|---|---|---|
-| tt | 8 | 18.55 % | 18.14 % | +0.42 % |
-| ss_cold | 11 | 21.30 % | 20.96 % | +0.34 % |
-| ff_hot | 6 | 19.43 % | 19.06 % | +0.37 % |
+| tt | 8 | 18.46 % | 18.14 % | +0.32 % |
+| ss_cold | 11 | 21.17 % | 20.96 % | +0.21 % |
+| ff_hot | 6 | 19.39 % | 19.06 % | +0.33 % |
 
-These come from one `signoff sim signoff/adc.toml adc_record` at each corner, with stage 1 and ota1
-extracted and every other block schematic. The core runs 0.3 to 0.4 % later than the trim deck at
-every corner, and at ss_cold, the slowest point of the delayed-phase row, it reads 21.30 % against
-the window's 25 %. The reduced deck therefore stands. The same record runs took 21.3, 23.9 and
-22.6 CPU minutes at tt, ss_cold and ff_hot on a shared machine, and delay_trim took 115 to 148 CPU
-seconds a point.
+These come from adc_record in the CI run of commit e56bec5, with stage 1 and ota1 extracted and
+every other block schematic. The core runs 0.2 to 0.3 % later than the trim deck at every corner,
+and at ss_cold, the slowest point of the delayed-phase row, it reads 21.17 % against the window's
+25 %. The reduced deck therefore stands. The README gives the CPU time of both benches.
 
 ## Results
 
 The README gives every row of the specification and every row of our own with its figure at each
-corner, the crossings, the comparison of the extracted stage 1 with its schematic and the CPU time,
-all from one CI run. The record trims the part first through DELAY_OUT, as in production, and keeps
-that code at the corner. Its SNDR comes from transient devices, which are silent in ngspice, so it
-holds quantisation, distortion and settling but no thermal noise. The model's noise is an estimate
-from .noise, because ngspice has no periodic noise analysis.
+corner and the CPU time from one CI run, and the crossings and the comparison of the extracted stage
+1 with its schematic from the runs it names. The record trims the part first through DELAY_OUT, as
+in production, and keeps that code at the corner. Its SNDR comes from transient devices, which are
+silent in ngspice, so it holds quantisation, distortion and settling but no thermal noise. The
+model's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Stage 1 at the edges of its swing
 
@@ -164,9 +162,8 @@ of the extracted ota1.
 
 We moved the cascode bias of ota1 so that the sinks and the top sources give up headroom to the
 cascodes: the VCN diode is now W/L = 1/0.6, the VCP diode 1.5/0.5, and the top sources' fingers
-7.8 um wide, which keeps the output common mode where it was. Figures from `signoff sim
-signoff/adc.toml stage1_gain --corner CORNER` at tt, ss_cold and ff_hot (the slow-hot point comes
-with ss_cold), ota1 extracted, input common mode at VCM:
+7.8 um wide, which keeps the output common mode where it was. Figures from the CI run of commit
+e56bec5, ota1 extracted:
 
 | Figure | Limit (own row) | tt | ss_cold | ff_hot | slow-hot |
 |---|---|---|---|---|---|
@@ -180,11 +177,10 @@ least margin is the tail's, which the input common mode sets, except at ff_hot, 
 the slow-hot point, where the NMOS cascode was 113 mV into triode before. The margin rows stand in
 signoff/pending. The failure note on ota1's swing margins gives their attempts, and the one on stage
 1's gain at the edges explains why an earlier deck, which released the DAC as CLK fell, read up to
-0.38 % of excess gain. Three attempts at the tail on the
-schematic (a shorter tail on its own diode, a doubled input pair, and summing nodes reset to
-0.863 V) raised it to 47 to 77 mV, but none is drawn, since the PMOS bias units and the PMOS
-cascode still keep less than 50 mV on the schematic (48.5 mV at ss_cold, 38 mV at the slow-hot
-point).
+0.38 % of excess gain. Three attempts at the tail on the schematic (a shorter tail on its own diode,
+a doubled input pair, and summing nodes reset to 0.863 V) raised it to 47 to 77 mV, but none is
+drawn, since the PMOS bias units and the PMOS cascode still keep less than 50 mV on the schematic
+(48.5 mV at ss_cold, 38 mV at the slow-hot point).
 
 ## The model
 
@@ -330,26 +326,27 @@ phase against the residue of an ideal stage on the same sine, at the sampling in
 (oroval/sampling.py). That error, in LSB at the input, is the sampling network's own share, and
 `sampling_loss_db` is what it costs against the quantisation noise of an ideal converter.
 
-These are the transistor records (stage 1 extracted) and stage 1's sampling error at 4.9 and
-14.9 MHz, with the model at 14.9 MHz from the same run. The first line is the first boot switch, on
-the tree of commit e7987ab with the frequency option of commit 09a6fdd. The 14.9 MHz records at
-ss_cold and tt ran on the tree of commit 09a6fdd, and the others on the tree of commit aaa3c8e. The
-two boot switches differ only in MBOT and its inverter, which act while P1 is low, so the sampling
-devices are the same in both. The 4.9 MHz figures marked CI come from the CI run of commit ad865de,
-whose stage 1 has the first boot switch.
+These are the transistor records, stage 1 extracted, at 4.9 and 14.9 MHz, with stage 1's sampling
+error at 14.9 MHz and the model at 14.9 MHz from the same run. The 4.9 MHz records come from the CI
+run of commit e56bec5, and the 14.9 MHz records from `make record-subsampling` on the tree of commit
+0b4500c, whose circuits are the same. The earlier lines ran with the boot switch before MDC was
+added (the first switch on the tree of commit e7987ab, the second on the trees of commits 09a6fdd
+and aaa3c8e), and their 4.9 MHz figures marked CI come from the CI run of commit ad865de.
 
-| Corner | 4.9 MHz SNDR | 14.9 MHz SNDR | 14.9 against 4.9 MHz | Model at 14.9 MHz | Sampling error at 4.9 and 14.9 MHz | Largest code error at 14.9 MHz |
+| Corner | 4.9 MHz SNDR | 14.9 MHz SNDR | 14.9 against 4.9 MHz | Model at 14.9 MHz | Sampling error at 14.9 MHz, rms and largest | Largest code error at 14.9 MHz |
 |---|---|---|---|---|---|---|
-| ss_cold, first boot switch | 49.3 dB (CI) | 48.08 dB | -1.22 dB | 49.54 dB | not read, 0.057 LSB | 0.64 LSB |
-| ss_cold | 49.40 dB | 48.47 dB | -0.93 dB | 49.62 dB | 0.0075 LSB, 0.054 LSB | 0.62 LSB |
-| tt | 48.46 dB | 49.49 dB | +1.03 dB | 50.09 dB | 0.0086 LSB, 0.015 LSB | 0.62 LSB |
-| ff_hot | 49.2 dB (CI) | 49.68 dB | +0.48 dB | 49.99 dB | not read, 0.014 LSB | 0.53 LSB |
+| tt | 48.91 dB | 49.49 dB | +0.58 dB | 50.09 dB | 0.0098 and 0.038 LSB | 0.62 LSB |
+| ss_cold | 49.40 dB | 48.83 dB | -0.57 dB | 49.62 dB | 0.052 and 0.125 LSB | 0.64 LSB |
+| ff_hot | 48.96 dB | 49.54 dB | +0.58 dB | 50.09 dB | 0.013 and 0.058 LSB | 0.61 LSB |
+| ss_cold, first boot switch | 49.3 dB (CI) | 48.08 dB | -1.22 dB | 49.54 dB | 0.057 LSB rms | 0.64 LSB |
+| ss_cold, second boot switch | 49.40 dB | 48.47 dB | -0.93 dB | 49.62 dB | 0.054 LSB rms | 0.62 LSB |
+| tt, second boot switch | 48.46 dB | 49.49 dB | +1.03 dB | 50.09 dB | 0.015 LSB rms | 0.62 LSB |
+| ff_hot, second boot switch | 49.2 dB (CI) | 49.68 dB | +0.48 dB | 49.99 dB | 0.014 LSB rms | 0.53 LSB |
 
-No corner loses more than 1 dB against its 4.9 MHz record. ss_cold loses 0.93 dB, and tt and
-ff_hot gain, by 1.03 dB at tt, which shows how far 100 conversions move on their own. The commands
-were
-`make record-subsampling SUBSAMPLING_CORNERS=CORNER` and `signoff sim signoff/adc.toml adc_record
---corner CORNER`, and `python3 -m oroval.sampling` on each record's residue.txt.
+No corner loses more than 1 dB up to the third zone. With MDC in the boot switch, ss_cold loses
+0.57 dB, and tt and ff_hot gain 0.58 dB, which shows how far 100 conversions move on their own. The
+commands were `make record-subsampling` and, for the 4.9 MHz records, `.ci/run`. The sampling error
+is `python3 -m oroval.sampling` on each record's residue.txt, which the make target runs.
 
 Two things set these records apart from one another.
 
