@@ -91,9 +91,9 @@ Three rows stay open, each after at least three recorded attempts:
 - The systematic thresholds at ss_cold come from each comparator's own kick, whose balance against
   ota1's held output moves with the corner, as the failure note on the ladder kick gives. The
   locked mismatch row keeps about 25 mV of margin.
-- ota1's tail keeps 19 mV at ±0.72 V of residue with the input common mode 0.1 V low. The failure
-  note on ota1's swing margins gives nine attempts at the bias and the tail, none of which reaches
-  50 mV on every device. The stage's gain rows at ±0.72 V are met.
+- ota1's tail keeps 19 mV at ±0.72 V of residue, with the input common mode 0.1 V either way. The
+  failure note on ota1's swing margins gives nine attempts at the bias and the tail, none of which
+  reaches 50 mV on every device. The stage's gain rows at ±0.72 V are met.
 - At ff_hot every device of the boot switch that a clock edge reaches sees up to 0.11 V more than
   the supply, and P1B itself reaches 2.02 V. The failure note on the boot switch edges gives ten
   attempts.
