@@ -46,11 +46,11 @@ def code_levels(codes, vdd):
     """One PWL source a trim bit. Code k of the list is set in the P1 before the (k + 2)th P2."""
     sources = []
     for bit in range(4):
-        points = [f"0 {vdd * ((codes[0] >> bit) & 1):g}"]
-        for index, code in enumerate(codes[1:], start=1):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [f"0 {levels[0]:g}"]
+        for index in range(1, len(codes)):
             change = CODE_CHANGE + index * PERIOD
-            points.append(f"{change:g} {points[-1].split()[1]}")
-            points.append(f"{change + 150e-12:g} {vdd * ((code >> bit) & 1):g}")
+            points += [f"{change:g} {levels[index - 1]:g}", f"{change + 150e-12:g} {levels[index]:g}"]
         sources.append(f"vtrim{bit} trim{bit} vss pwl({' '.join(points)})")
     return sources
 
