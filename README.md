@@ -196,7 +196,7 @@ The CI run of commit e56bec5 took 27 minutes 31 seconds of wall time and 180 min
 
 `make record-subsampling` runs the transistor record with its input at 14.9 MHz, in the third
 Nyquist zone, fitted at its 4.9 MHz alias. We ran it on the tree of commit 0b4500c, whose circuits
-are those of the CI run:
+are those of the CI run, with stage 1 and ota1 extracted and every other block schematic:
 
 | Corner | 4.9 MHz record (CI run) | 14.9 MHz record | Difference | Model at 14.9 MHz |
 |---|---|---|---|---|
